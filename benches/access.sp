@@ -1,0 +1,27 @@
+* unaset read access, CSB fall to the last Q valid
+.include benches/generated/access.inc
+.include benches/macro_bench.inc
+.include spice/unaset.spice
+
+Vdd_macro vmacro 0 {vdd}
+Vbench vbench 0 {vdd}
+.option method=gear reltol=1e-4
+.include benches/generated/macro_start.inc
+
+* precharge must wait for the far end of the word line (read of word 15 at 17 ns)
+.meas tran wloff when v(xdut.wl15)='vdd/2' fall=1 from=17n to=22n
+.meas tran preon when v(xdut.preb)='vdd/2' fall=1 from=17n to=22n
+.meas tran precharge_gap_ps param='(preon - wloff) * 1e12'
+
+* READY after a write to word 0 at 42 ns, ahead of the early CSB fall
+.meas tran readyup when v(xdut.ready)='vdd/2' rise=1 from=42.3n to=47n
+.meas tran ready_after_write_ns param='(readyup - 42e-9) * 1e9'
+
+.control
+save v(csb) v(web) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl15) v(xdut.preb) v(xdut.ready)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(csb) v(web) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

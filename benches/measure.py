@@ -1,0 +1,345 @@
+# Waveform measurements of the unaset benches, read from the wrdata file of one ngspice run
+import argparse
+import os
+import sys
+
+import numpy as np
+
+WORDS = 16
+BITS = 16
+ADDRESS_BITS = 4
+ARRAY_BITS = WORDS * BITS
+BAND = 0.1
+FS_START_DROP = 0.010
+
+# Columns each bench must write (names as ngspice writes them)
+MACRO_PINS = (["time", "v(csb)", "v(web)"]
+              + [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
+              + [f"v(d{bit})" for bit in range(BITS)]
+              + [f"v(q{bit})" for bit in range(BITS)])
+COLUMNS = {
+    "pattern": MACRO_PINS,
+    "access": MACRO_PINS,
+    "split": ["time", "v(bl)", "v(blb)", "v(set)", "v(fs)"],
+    "energy": ["time", "i(vdd_macro)", "v(csb)"],
+    "leakage": ["time", "i(vcell)", "i(vpre)"],
+}
+# Read when present: fastset and tailvt_col in split, i(vdd_macro) in leakage
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Wave file
+def read_waves(path, required):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # wrdata ends every row with a newline, so a file without one was cut off mid-row
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path} is truncated")
+
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {' '.join(missing)}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two time points")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    if waves["time"][-1] <= waves["time"][0]:
+        raise MeasureError(f"{path} spans no time")
+    return waves
+
+
+# Waveform helpers
+def crossings(time, values, level, direction):
+    above = values > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def before(time, values, moment):
+    # The last sample at or before the moment, so a strobe never sees the edge that ends its cycle
+    index = max(np.searchsorted(time, moment, side="right") - 1, 0)
+    return float(values[index])
+
+
+def integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([at(time, values, start)], values[inside], [at(time, values, stop)]))
+    return float(np.sum((points[1:] + points[:-1]) * np.diff(span)) / 2)
+
+
+def settle_time(time, values, start, stop, rail, vdd):
+    # The last entry into the band around the rail before stop. The caller makes sure that the wave
+    # starts on the other side of vdd/2, so it always starts outside the band.
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([at(time, values, start)], values[inside], [before(time, values, stop)]))
+    last = np.nonzero(np.abs(points - rail) > BAND * vdd)[0][-1]
+    if last == len(points) - 1:
+        return None
+    edge = rail + BAND * vdd if points[last] > rail else rail - BAND * vdd
+    fraction = (edge - points[last]) / (points[last + 1] - points[last])
+    return float(span[last] + fraction * (span[last + 1] - span[last]))
+
+
+def csb_falls(waves, vdd):
+    falls = crossings(waves["time"], waves["v(csb)"], vdd / 2, -1)
+    if len(falls) == 0:
+        raise MeasureError("CSB never falls")
+    return falls
+
+
+# Cycles of the macro
+def macro_cycles(waves, vdd):
+    time = waves["time"]
+    falls = csb_falls(waves, vdd)
+    if len(falls) < 2:
+        raise MeasureError("CSB falls only once, so the cycle period is unknown")
+    period = float(np.median(np.diff(falls)))
+    if time[-1] - falls[-1] < period:
+        raise MeasureError("the record ends less than one cycle period after the last CSB fall")
+
+    def word(prefix, width, moment):
+        bits = [at(time, waves[f"v({prefix}{bit})"], moment) > vdd / 2 for bit in range(width)]
+        return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+    cycles = []
+    for index, fall in enumerate(falls):
+        strobe = falls[index + 1] if index + 1 < len(falls) else time[-1]
+        cycles.append({
+            "fall": fall,
+            "strobe": strobe,
+            "write": at(time, waves["v(web)"], fall) < vdd / 2,
+            "address": word("a", ADDRESS_BITS, fall),
+            "data": word("d", BITS, fall),
+        })
+    return cycles
+
+
+def check_reads(waves, vdd, cycles):
+    # Memory model, and the count of bits each read got right
+    memory = {}
+    correct = []
+    for cycle in cycles:
+        if cycle["write"]:
+            memory[cycle["address"]] = cycle["data"]
+            continue
+        stored = memory.get(cycle["address"])
+        if stored is None:
+            correct.append(0)
+            continue
+        count = 0
+        for bit in range(BITS):
+            rail = vdd if stored >> bit & 1 else 0.0
+            level = before(waves["time"], waves[f"v(q{bit})"], cycle["strobe"])
+            if abs(level - rail) <= BAND * vdd:
+                count += 1
+        correct.append(count)
+    return correct
+
+
+def pattern(waves, vdd, options):
+    cycles = macro_cycles(waves, vdd)
+    correct = check_reads(waves, vdd, cycles)
+    if not correct:
+        raise MeasureError("the record holds no read cycle")
+    return [("bits_correct", str(sum(correct))),
+            ("reads", str(len(correct))),
+            ("writes", str(len(cycles) - len(correct)))]
+
+
+def access(waves, vdd, options):
+    time = waves["time"]
+    cycles = macro_cycles(waves, vdd)
+    correct = check_reads(waves, vdd, cycles)
+    if not correct:
+        raise MeasureError("the record holds no read cycle")
+
+    worst = None
+    counted = 0
+    for cycle in cycles:
+        if cycle["write"]:
+            continue
+        old = [at(time, waves[f"v(q{bit})"], cycle["fall"]) > vdd / 2 for bit in range(BITS)]
+        new = [before(time, waves[f"v(q{bit})"], cycle["strobe"]) > vdd / 2 for bit in range(BITS)]
+        if any(first == last for first, last in zip(old, new)):
+            continue
+
+        settled = cycle["fall"]
+        for bit in range(BITS):
+            rail = vdd if new[bit] else 0.0
+            moment = settle_time(time, waves[f"v(q{bit})"], cycle["fall"], cycle["strobe"], rail, vdd)
+            if moment is None:
+                raise MeasureError(f"Q{bit} never settles in the read at {cycle['fall'] * 1e9:.4f} ns")
+            settled = max(settled, moment)
+        delay = settled - cycle["fall"]
+        worst = delay if worst is None else max(worst, delay)
+        counted += 1
+
+    if counted == 0:
+        raise MeasureError("no read changes every Q bit")
+    return [("access_ns", f"{worst * 1e9:.4f}"),
+            ("access_reads", str(counted)),
+            ("bits_correct", str(sum(correct)))]
+
+
+def split(waves, vdd, options):
+    time = waves["time"]
+    polarity = options.polarity
+    if polarity is None:
+        polarity = os.environ.get("SIGNOFF_POLARITY", "1")
+    try:
+        polarity = float(polarity)
+    except ValueError:
+        raise MeasureError(f"polarity {polarity} is not a number")
+    if polarity not in (1.0, -1.0):
+        raise MeasureError(f"polarity {polarity:g} is neither +1 nor -1")
+    # The split counts when SET reaches the tail's threshold, before the latch amplifies
+    threshold = options.set_threshold
+    figures = []
+    if threshold is None and "tailvt_col" in waves:
+        threshold = float(waves["tailvt_col"][0])
+        if not 0 < threshold < vdd:
+            raise MeasureError(f"tail threshold {threshold:g} V is outside the supply")
+        figures.append(("tail_vt_v", f"{threshold:.4g}"))
+    if threshold is None:
+        threshold = vdd / 2
+
+    def difference_at(level):
+        rises = crossings(time, waves["v(set)"], level, +1)
+        if len(rises) == 0:
+            raise MeasureError(f"SET never rises through {level:g} V")
+        moment = rises[0]
+        return moment, (at(time, waves["v(bl)"], moment) - at(time, waves["v(blb)"], moment)) * polarity
+
+    set_time, difference = difference_at(threshold)
+    figures.insert(0, ("split_mv", f"{difference * 1000:.6g}"))
+    if threshold != vdd / 2:
+        figures.append(("split_half_mv", f"{difference_at(vdd / 2)[1] * 1000:.6g}"))
+
+    if "fastset" in waves:
+        gate_falls = crossings(time, waves["fastset"], vdd / 2, -1)
+        if len(gate_falls) == 0:
+            raise MeasureError("the fast-set gate never falls")
+        figures.append(("fs_trip_v", f"{at(time, waves['v(fs)'], gate_falls[0]):.6g}"))
+
+    # Slope ratio of FS to the falling bitline
+    fs = waves["v(fs)"]
+    starts = crossings(time, fs, fs[0] - FS_START_DROP, -1)
+    if len(starts) == 0 or starts[0] >= set_time:
+        raise MeasureError("FS does not start to fall before SET rises")
+    start = starts[0]
+    falling = waves["v(blb)"] if polarity > 0 else waves["v(bl)"]
+    bitline_drop = at(time, falling, set_time) - at(time, falling, start)
+    if bitline_drop == 0:
+        raise MeasureError("the falling bitline does not move before SET rises")
+    fs_drop = at(time, fs, set_time) - at(time, fs, start)
+    figures.append(("fall_ratio", f"{fs_drop / bitline_drop:.6g}"))
+    return figures
+
+
+def energy(waves, vdd, options):
+    falls = csb_falls(waves, vdd)
+    cycles = len(falls) - 2
+    if cycles < 4:
+        raise MeasureError(f"the energy window holds {max(cycles, 0)} cycles, at least 4 are needed")
+    charge = integral(waves["time"], waves["i(vdd_macro)"], falls[0], falls[-2])
+    joules = -vdd * charge / cycles
+    return [("read_pj", f"{joules * 1e12:.6g}"), ("cycles", str(cycles))]
+
+
+def leakage(waves, vdd, options):
+    time = waves["time"]
+    start = time[0] + 0.6 * (time[-1] - time[0]) if options.start is None else options.start * 1e-9
+    stop = time[-1] if options.stop is None else options.stop * 1e-9
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:g} to {stop * 1e9:g} ns is not inside the record")
+
+    def mean(name):
+        return integral(time, waves[name], start, stop) / (stop - start)
+
+    per_bit = (abs(mean("i(vcell)")) + abs(mean("i(vpre)"))) * 1e9 / ARRAY_BITS
+    figures = [("leak_na_per_bit", f"{per_bit:.6g}")]
+    if "i(vdd_macro)" in waves:
+        figures.append(("standby_na", f"{abs(mean('i(vdd_macro)')) * 1e9:.6g}"))
+    return figures
+
+
+BENCHES = {"pattern": pattern, "access": access, "split": split, "energy": energy, "leakage": leakage}
+
+
+def measure(bench, path, vdd, options):
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd:g} V is not positive")
+    waves = read_waves(path, COLUMNS[bench])
+    return BENCHES[bench](waves, vdd, options)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure one unaset bench from its waves.txt")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--file", help="wave file (default: $SIGNOFF_DIR/waves.txt)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--polarity", help="split: +1 if the accessed cell stores a 1 (default: $SIGNOFF_POLARITY or +1)")
+    parser.add_argument("--set-threshold", type=float, help="split: SET level in volts (default: vdd/2)")
+    parser.add_argument("--from", dest="start", type=float, help="leakage: window start in ns")
+    parser.add_argument("--to", dest="stop", type=float, help="leakage: window end in ns")
+    options = parser.parse_args(argv)
+
+    try:
+        path = options.file
+        if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise MeasureError("neither --file nor SIGNOFF_DIR is given")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
+        vdd = options.vdd
+        if vdd is None:
+            try:
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            except (KeyError, ValueError):
+                raise MeasureError("neither --vdd nor a numeric SIGNOFF_VDD is given")
+        figures = measure(options.bench, path, vdd, options)
+    except MeasureError as error:
+        print(f"measure.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* estimated wire loads, kept apart from the blocks so a drawn block's schematic matches its layout
+* bitline pair: about 40 um of Metal2 each
+.subckt column_wires BL BLB VSS
+Xbl BL VSS cparasitic c=8f
+Xblb BLB VSS cparasitic c=8f
+.ends column_wires
+
+* one word line across 16 data columns and the replica column
+.subckt row_wire WL VSS
+Xwl WL VSS cparasitic c=10f
+.ends row_wire
+
+* control lines along the array and the latch row
+.subckt control_wires FS WLF SET PREB WEN RD CYC CYCB RELB VSS
+Xfs FS VSS cparasitic c=8f
+Xwlf WLF VSS cparasitic c=8f
+Xset SET VSS cparasitic c=10f
+Xpreb PREB VSS cparasitic c=10f
+Xwen WEN VSS cparasitic c=10f
+Xrd RD VSS cparasitic c=10f
+Xcyc CYC VSS cparasitic c=15f
+Xcycb CYCB VSS cparasitic c=15f
+Xrelb RELB VSS cparasitic c=15f
+.ends control_wires
+
+* a rail pair from the latch row into the array or the decoder
+.subckt rail_wires T F VSS
+Xt T VSS cparasitic c=4f
+Xf F VSS cparasitic c=4f
+.ends rail_wires

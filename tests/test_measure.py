@@ -1,0 +1,448 @@
+# Tests of benches/measure.py on synthetic waveforms with known answers
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+PERIOD = 5e-9
+STEP = 10e-12
+NS = 1e-9
+
+
+def write_waves(path, columns):
+    # Laid out as ngspice wrdata does it, with padded fields and a trailing blank on each line
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) + " " for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(capsys, *argv):
+    code = measure.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures
+
+
+def failed(capsys, *argv):
+    code, figures = run(capsys, *argv)
+    return code != 0 and not figures
+
+
+def pwl(time, points):
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+# Macro records
+def macro_record(cycles, tail=1.5 * NS):
+    """Cycles are (write, address, data, q, delay); q holds 16 target volts or None to hold Q.
+
+    Cycle k starts at k * PERIOD, CSB falls from 1.0 to 1.1 ns into it (crossing at 1.05 ns)
+    and Q ramps linearly over 0.2 ns from fall + delay.
+    """
+    end = len(cycles) * PERIOD + tail
+    time = np.arange(int(round(end / STEP)) + 1) * STEP
+    columns = {"time": time}
+
+    csb = [(0.0, VDD)]
+    for index in range(len(cycles)):
+        start = index * PERIOD
+        csb += [(start + 1.0 * NS, VDD), (start + 1.1 * NS, 0.0),
+                (start + 3.0 * NS, 0.0), (start + 3.1 * NS, VDD)]
+    columns["v(csb)"] = pwl(time, csb + [(end, VDD)])
+
+    def stepped(values):
+        points = [(0.0, values[0])]
+        for index, value in enumerate(values):
+            start = index * PERIOD
+            points += [(start, points[-1][1]), (start + 0.05 * NS, value)]
+        return pwl(time, points + [(end, values[-1])])
+
+    columns["v(web)"] = stepped([0.0 if write else VDD for write, *_ in cycles])
+    for bit in range(4):
+        columns[f"v(a{bit})"] = stepped([VDD * (address >> bit & 1) for _, address, *_ in cycles])
+    for bit in range(16):
+        columns[f"v(d{bit})"] = stepped([VDD * (data >> bit & 1) for _, _, data, *_ in cycles])
+
+    for bit in range(16):
+        points = [(0.0, 0.0)]
+        for index, (_, _, _, q, delay) in enumerate(cycles):
+            if q is None:
+                continue
+            begin = index * PERIOD + 1.05 * NS + delay
+            points += [(begin, points[-1][1]), (begin + 0.2 * NS, q[bit])]
+        columns[f"v(q{bit})"] = pwl(time, points + [(end, points[-1][1])])
+    return columns
+
+
+def word(value):
+    return [VDD * (value >> bit & 1) for bit in range(16)]
+
+
+def write(address, data):
+    return (True, address, data, None, 0.0)
+
+
+def read(address, q, delay=0.5 * NS):
+    return (False, address, 0, q, delay)
+
+
+# Pattern
+def test_pattern_counts_one_wrong_bit(tmp_path, capsys):
+    wrong = word(0x5A3C)
+    wrong[9] = VDD - wrong[9]
+    cycles = [write(3, 0xA5C3), write(12, 0x5A3C), read(3, word(0xA5C3)), read(12, wrong)]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    code, figures = run(capsys, "pattern", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures == {"bits_correct": 31, "reads": 2, "writes": 2}
+
+
+def test_pattern_mid_rail_and_weak_bits_are_wrong(tmp_path, capsys):
+    stuck = word(0xFFFF)
+    stuck[4] = VDD / 2
+    stuck[11] = 0.95
+    cycles = [write(0, 0xFFFF), read(0, stuck), write(1, 0x0000), read(1, word(0x0000))]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    code, figures = run(capsys, "pattern", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures == {"bits_correct": 30, "reads": 2, "writes": 2}
+
+
+def test_pattern_read_of_unwritten_word(tmp_path, capsys):
+    # A3 high and A0 low, so a reversed address decode would find the word written at 3
+    cycles = [write(3, 0x1234), read(12, word(0x1234)), read(3, word(0x1234)), read(3, word(0x1234))]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    code, figures = run(capsys, "pattern", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures == {"bits_correct": 32, "reads": 3, "writes": 1}
+
+
+def test_pattern_strobes_before_the_next_fall(tmp_path, capsys):
+    # Q of the first read only turns right after the next CSB fall
+    cycles = [write(5, 0x00FF), read(5, word(0x00FF), delay=PERIOD + 0.5 * NS), read(5, None)]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    code, figures = run(capsys, "pattern", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures == {"bits_correct": 8 + 16, "reads": 2, "writes": 1}
+
+
+def test_pattern_fails_without_reads(tmp_path, capsys):
+    cycles = [write(1, 0x0001), write(2, 0x0002)]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    assert failed(capsys, "pattern", "--file", path, "--vdd", VDD)
+
+
+def test_pattern_fails_on_short_last_cycle(tmp_path, capsys):
+    cycles = [write(1, 0x0001), read(1, word(0x0001))]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles, tail=0.5 * NS))
+    assert failed(capsys, "pattern", "--file", path, "--vdd", VDD)
+
+
+def test_pattern_fails_without_csb_fall(tmp_path, capsys):
+    columns = macro_record([write(1, 0x0001), read(1, word(0x0001))])
+    columns["v(csb)"] = np.full_like(columns["time"], VDD)
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "pattern", "--file", path, "--vdd", VDD)
+
+
+# Access
+def access_cycles(first_delay, second_delay):
+    return [write(5, 0xFFFF), write(6, 0x0000), write(7, 0x00FF),
+            read(5, word(0xFFFF), first_delay),
+            read(6, word(0x0000), second_delay),
+            read(7, word(0x00FF), 2.0 * NS),
+            read(7, word(0x00FF), 0.1 * NS)]
+
+
+@pytest.mark.parametrize("delays", [(0.5 * NS, 1.0 * NS), (1.0 * NS, 0.5 * NS)])
+def test_access_takes_the_slowest_full_read(tmp_path, capsys, delays):
+    # The half-changing read of word 7 is the slowest and must be left out
+    path = write_waves(tmp_path / "waves.txt", macro_record(access_cycles(*delays)))
+    code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["access_ns"] == pytest.approx(1.0 + 0.9 * 0.2, abs=1e-4)
+    assert figures["access_reads"] == 2
+    assert figures["bits_correct"] == 64
+
+
+def test_access_waits_for_the_last_entry_into_the_band(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    fall = 3 * PERIOD + 1.05 * NS
+    time = columns["time"]
+    dip = (time >= fall + 1.5 * NS - STEP / 2) & (time <= fall + 1.7 * NS + STEP / 2)
+    columns["v(q3)"][dip] = 0.8 * VDD
+    path = write_waves(tmp_path / "waves.txt", columns)
+    code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["access_ns"] == pytest.approx(1.7 + 0.005, abs=1e-4)
+
+
+def test_access_fails_without_a_full_read(tmp_path, capsys):
+    cycles = [write(7, 0x00FF), read(7, word(0x00FF)), read(7, word(0x00FF))]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    assert failed(capsys, "access", "--file", path, "--vdd", VDD)
+
+
+def test_access_fails_when_a_bit_never_settles(tmp_path, capsys):
+    late = word(0xFFFF)
+    late[2] = 0.8 * VDD
+    cycles = [write(5, 0xFFFF), read(5, late)]
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    assert failed(capsys, "access", "--file", path, "--vdd", VDD)
+
+
+# Split
+def split_record(cell_one=True, fastset=True):
+    time = np.arange(201) * STEP
+    high = np.full_like(time, VDD)
+    # The falling bitline bends at 0.8 ns, so its mean slope depends on where FS starts
+    falling = pwl(time, [(0.0, VDD), (0.5 * NS, VDD), (0.8 * NS, VDD - 0.03), (2.0 * NS, VDD - 0.03 - 0.3 * 1.2)])
+    columns = {
+        "time": time,
+        "v(bl)": high if cell_one else falling,
+        "v(blb)": falling if cell_one else high,
+        "v(set)": pwl(time, [(0.0, 0.0), (1.0 * NS, 0.0), (1.2 * NS, VDD), (2.0 * NS, VDD)]),
+        "v(fs)": pwl(time, [(0.0, VDD), (0.5 * NS, VDD), (2.0 * NS, VDD - 0.6 * 1.5)]),
+    }
+    if fastset:
+        columns["fastset"] = pwl(time, [(0.0, VDD), (0.9 * NS, VDD), (1.0 * NS, 0.0), (2.0 * NS, 0.0)])
+    return columns
+
+
+@pytest.mark.parametrize("cell_one, polarity", [(True, "+1"), (False, "-1")])
+def test_split_at_set_crossing(tmp_path, capsys, cell_one, polarity):
+    path = write_waves(tmp_path / "waves.txt", split_record(cell_one))
+    code, figures = run(capsys, "split", "--file", path, "--vdd", VDD, "--polarity", polarity)
+    assert code == 0
+    assert figures["split_mv"] == pytest.approx(120.0, abs=1e-6)
+    assert figures["fs_trip_v"] == pytest.approx(VDD - 0.6 * 0.45, abs=1e-6)
+    start = 0.5 + 0.010 / 0.6
+    assert figures["fall_ratio"] == pytest.approx(0.6 * (1.1 - start) / (0.1 * (0.8 - start) + 0.3 * 0.3), rel=1e-5)
+
+
+@pytest.mark.parametrize("polarity, split_mv, fall_ratio", [("+1", 90.0, 2.957746), ("-1", -90.0, 12.0)])
+def test_split_sign_follows_polarity(tmp_path, capsys, polarity, split_mv, fall_ratio):
+    # BL sags at a quarter of the rate of BLB, so both bitlines have a slope
+    columns = split_record(True, fastset=False)
+    columns["v(bl)"] = pwl(columns["time"], [(0.0, VDD), (0.5 * NS, VDD), (2.0 * NS, VDD - 0.05 * 1.5)])
+    path = write_waves(tmp_path / "waves.txt", columns)
+    code, figures = run(capsys, "split", "--file", path, "--vdd", VDD, "--polarity", polarity)
+    assert code == 0
+    assert figures == {"split_mv": pytest.approx(split_mv, abs=1e-6),
+                       "fall_ratio": pytest.approx(fall_ratio, rel=1e-5)}
+
+
+def test_split_fails_when_the_falling_bitline_stays(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", split_record(True))
+    assert failed(capsys, "split", "--file", path, "--vdd", VDD, "--polarity", "-1")
+
+
+def test_split_polarity_from_environment(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_POLARITY", "-1")
+    path = write_waves(tmp_path / "waves.txt", split_record(False))
+    code, figures = run(capsys, "split", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["split_mv"] == pytest.approx(120.0, abs=1e-6)
+
+
+def test_split_set_threshold(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", split_record(True))
+    code, figures = run(capsys, "split", "--file", path, "--vdd", VDD, "--set-threshold", 0.3)
+    assert code == 0
+    assert figures["split_mv"] == pytest.approx(105.0, abs=1e-6)
+
+
+def test_split_at_tail_threshold(tmp_path, capsys):
+    columns = split_record(True)
+    columns["tailvt_col"] = np.full_like(columns["time"], 0.3)
+    path = write_waves(tmp_path / "waves.txt", columns)
+    code, figures = run(capsys, "split", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["split_mv"] == pytest.approx(105.0, abs=1e-6)
+    assert figures["split_half_mv"] == pytest.approx(120.0, abs=1e-6)
+    assert figures["tail_vt_v"] == pytest.approx(0.3)
+
+
+def test_split_fails_on_a_tail_threshold_above_the_supply(tmp_path, capsys):
+    columns = split_record(True)
+    columns["tailvt_col"] = np.full_like(columns["time"], 2.0)
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "split", "--file", path, "--vdd", VDD)
+
+
+def test_split_fails_without_set_rise(tmp_path, capsys):
+    columns = split_record(True)
+    columns["v(set)"] = np.zeros_like(columns["time"])
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "split", "--file", path, "--vdd", VDD)
+
+
+def test_split_fails_when_fast_set_gate_never_falls(tmp_path, capsys):
+    columns = split_record(True)
+    columns["fastset"] = np.full_like(columns["time"], VDD)
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "split", "--file", path, "--vdd", VDD)
+
+
+# Energy
+def energy_record(falls, current):
+    time = np.arange(int(round((falls * 10 + 2) * NS / STEP)) + 1) * STEP
+    csb = [(0.0, VDD)]
+    for index in range(falls):
+        start = index * 10 * NS + 1.0 * NS
+        csb += [(start, VDD), (start + 0.1 * NS, 0.0), (start + 5 * NS, 0.0), (start + 5.1 * NS, VDD)]
+    return {"time": time, "i(vdd_macro)": current(time), "v(csb)": pwl(time, csb + [(time[-1], VDD)])}
+
+
+def test_energy_of_constant_current(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", energy_record(7, lambda time: np.full_like(time, -0.1e-3)))
+    code, figures = run(capsys, "energy", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["cycles"] == 5
+    assert figures["read_pj"] == pytest.approx(1.2 * 0.1e-3 * 10e-9 * 1e12, rel=1e-6)
+
+
+def test_energy_of_pulse_per_cycle(tmp_path, capsys):
+    # Cycle k draws (k + 1) pC of charge, so the window's mean is 3 pC per cycle
+    def current(time):
+        points = [(0.0, 0.0)]
+        for index in range(7):
+            start = index * 10 * NS + 2.0 * NS
+            peak = -2e-3 * (index + 1)
+            points += [(start, 0.0), (start + 0.1 * NS, peak), (start + 0.5 * NS, peak), (start + 0.6 * NS, 0.0)]
+        return pwl(time, points + [(time[-1], 0.0)])
+
+    path = write_waves(tmp_path / "waves.txt", energy_record(7, current))
+    code, figures = run(capsys, "energy", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["cycles"] == 5
+    assert figures["read_pj"] == pytest.approx(VDD * 3.0, rel=1e-6)
+
+
+def test_energy_fails_with_too_few_cycles(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", energy_record(5, lambda time: np.full_like(time, -0.1e-3)))
+    assert failed(capsys, "energy", "--file", path, "--vdd", VDD)
+
+
+# Leakage
+def leakage_record(standby=True):
+    time = np.arange(1001) * STEP
+    settling = time < 5 * NS
+    columns = {
+        "time": time,
+        "i(vcell)": np.where(settling, -1e-3, -2.56e-6),
+        "i(vpre)": np.where(settling, -1e-3, 1.28e-6),
+    }
+    if standby:
+        columns["i(vdd_macro)"] = np.where(settling, -1e-3, -5e-6)
+    return columns
+
+
+def test_leakage_over_the_default_window(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", leakage_record())
+    code, figures = run(capsys, "leakage", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["leak_na_per_bit"] == pytest.approx(15.0, rel=1e-6)
+    assert figures["standby_na"] == pytest.approx(5000.0, rel=1e-6)
+
+
+def test_leakage_over_a_given_window(tmp_path, capsys):
+    columns = leakage_record(standby=False)
+    columns["i(vcell)"] = np.where(columns["time"] > 8.5 * NS, -5.12e-6, columns["i(vcell)"])
+    path = write_waves(tmp_path / "waves.txt", columns)
+    code, figures = run(capsys, "leakage", "--file", path, "--vdd", VDD, "--from", 6, "--to", 8)
+    assert code == 0
+    assert figures == {"leak_na_per_bit": pytest.approx(15.0, rel=1e-6)}
+
+
+def test_leakage_fails_outside_the_record(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", leakage_record())
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD, "--from", 6, "--to", 12)
+
+
+# Broken input
+def test_fails_on_missing_file(tmp_path, capsys):
+    assert failed(capsys, "leakage", "--file", tmp_path / "waves.txt", "--vdd", VDD)
+
+
+def test_fails_on_empty_file(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    path.write_text("")
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD)
+
+
+def test_fails_on_header_only(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    path.write_text("time i(vcell) i(vpre)\n")
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD)
+
+
+def test_fails_on_garbled_line(tmp_path, capsys):
+    path = write_waves(tmp_path / "waves.txt", leakage_record())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD)
+
+
+@pytest.mark.parametrize("cut", [6, 30])
+def test_fails_on_truncated_file(tmp_path, capsys, cut):
+    # A 6-character cut leaves a last field that still reads as a number
+    path = write_waves(tmp_path / "waves.txt", leakage_record())
+    text = path.read_text()
+    path.write_text(text[: len(text) - cut])
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD)
+
+
+def test_fails_on_nan(tmp_path, capsys):
+    columns = leakage_record()
+    columns["i(vpre)"][900] = np.nan
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "leakage", "--file", path, "--vdd", VDD)
+
+
+def test_fails_on_missing_column(tmp_path, capsys):
+    columns = macro_record([write(1, 0x0001), read(1, word(0x0001))])
+    del columns["v(q7)"]
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "pattern", "--file", path, "--vdd", VDD)
+
+
+def test_fails_without_supply(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write_waves(tmp_path / "waves.txt", leakage_record())
+    assert failed(capsys, "leakage", "--file", path)
+
+
+# Sign-off form
+def test_command_line_in_run_folder(tmp_path):
+    write_waves(tmp_path / "waves.txt", leakage_record())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    result = subprocess.run([sys.executable, "benches/measure.py", "leakage"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["leak_na_per_bit = 15", "standby_na = 5000"]
+
+
+def test_command_line_fails_without_run_folder(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    environment["SIGNOFF_VDD"] = "1.2"
+    result = subprocess.run([sys.executable, "benches/measure.py", "leakage"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
