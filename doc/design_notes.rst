@@ -24,6 +24,12 @@ Replica detector trips late
 Word-line end
    SET ends the word line about 800 ps later, through WLEND, the rails and the decoder, so bitlines and FS swing fully in every read.
 
+Read energy
+   The energy bench gives 2.82 pJ per read at tt against 2 pJ, because of the full bitline swing above. A shorter word-line end and a replica that fires near 150 mV of split are the fixes under way.
+
+Start-up record
+   The first start-up run stopped at 610 ns, 0.5 ns short of the record that the measurement needs after the last CSB fall. The transient now runs to 611 ns; it has not been rerun yet.
+
 Pattern run time
    The tt pattern run (322 ns of the whole macro with its bench cells, about 3,400 PSP103 devices) did not finish in 60 minutes. A 23 ns access run took 5.5 minutes with 6,656 transient iterations, about 19 ms each. function_tt and pattern stay open until the run is made shorter.
 

@@ -31,7 +31,8 @@ Figures from `signoff sim signoff/unaset.toml BENCH --corner CORNER` on the sche
 | leakage | at most 10 nA per bit | 4.39 nA | ff_hot | schematic | met |
 | split | at least 80 mV | 733 mV nominal | tt | schematic | met nominal, mismatch not run |
 | function_tt, pattern | 512 bits | run timed out after 60 min | tt | schematic | open |
-| read_energy, startup | 2 pJ, 16 bits | not run yet | tt | schematic | open |
+| read_energy | at most 2 pJ | 2.82 pJ | tt | schematic | missed, bitlines swing fully |
+| startup | 16 bits | not measured (record cut short, mended, not rerun) | tt | schematic | open |
 | model_agreement, logic, flow | | not built | | | open |
 
 Open items are listed in signoff/pending.
