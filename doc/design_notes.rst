@@ -33,5 +33,8 @@ Start-up record
 Pattern run time
    The tt pattern run (322 ns of the whole macro with its bench cells, about 3,400 PSP103 devices) did not finish in 60 minutes. A 23 ns access run took 5.5 minutes with 6,656 transient iterations, about 19 ms each. function_tt and pattern stay open until the run is made shorter.
 
+Duplicate device name
+   The fast set first had two devices named MNR (the PREB inverter and the SET reset), and ngspice stopped with 'device already exists'. The reset device is MNRST.
+
 Probing ports
    A port of a subcircuit takes the name of the parent's net, so ``v(xdut.xctl.ready)`` does not exist and the benches probe ``v(xdut.ready)``.
