@@ -34,7 +34,7 @@ Vd12 d12_src 0 0
 Vd13 d13_src 0 0
 Vd14 d14_src 0 0
 Vd15 d15_src 0 0
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 .control
 save i(vcell) i(vpre) i(vdd_macro)
@@ -42,5 +42,6 @@ tran 100p 50n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt i(vcell) i(vpre) i(vdd_macro)
+quit
 .endc
 .end

@@ -1,7 +1,7 @@
 * offset: sense-amplifier input offset, bisection on the bitline split
 * offset_mv is the split that the amplifier adds to BL, so it is positive when the amplifier
 * favours BL, and the decision changes at a split of -offset_mv.
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 .param split=0
 .param bl_start={vdd - max(-split, 0)}
@@ -99,5 +99,6 @@ if $failed = 0
   let offset = -500 * ($lower + $upper)
   echo "offset_mv = $&offset"
 end
+quit
 .endc
 .end

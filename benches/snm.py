@@ -1,26 +1,12 @@
-"""Read static noise margin of the 6T cell from the butterfly curves that benches/snm.sp writes.
+"""Read SNM of the 6T cell from the butterfly curves that benches/snm.sp writes.
 
-benches/snm.sp breaks the cell's loop and writes, with ngspice's wrdata (wr_singlescale,
-wr_vecnames), the file snm_curves.txt in its run folder: a header line naming the columns and
-then one row per sweep point, with at least these columns:
-
-    a_in   a_out    half A: the inverter driving QB, with its access device, input Q, output QB
-    b_in   b_out    half B: the inverter driving Q, with its access device, input QB, output Q
-
-Both transfer curves are drawn in one plane, x = Q and y = QB: half A as (a_in, a_out), half B as
-(b_out, b_in). Both fall monotonically, so every line y = x + c of slope one meets each once, at
-x = xa(c) and x = xb(c). A square with sides parallel to the axes whose diagonal lies on that line
-fits in the upper-left lobe when its lower-left corner is right of curve B and its upper-right
-corner is below curve A; its largest side is xa(c) - xb(c). The upper-left lobe's square is the
-largest of those over c, the lower-right lobe's the largest of xb(c) - xa(c). Between the points
-of the curves, taken as straight segments, xa(c) - xb(c) is linear in c, so evaluating it at
-every point of both curves finds the maximum exactly.
-
-Prints `read_snm_mv = X`, the smaller lobe's side in mV (0 when the cell has no second stable
-state). Exits non-zero, printing no figure, when the file is missing or garbled.
-
-Usage: python3 benches/snm.py [FILE or FOLDER]; without an argument it reads
-$SIGNOFF_DIR/snm_curves.txt, as signoff's post step does.
+Both halves are drawn in one plane, x = Q and y = QB: half A as (a_in, a_out), half B as
+(b_out, b_in). Both fall monotonically, so a line y = x + c meets each once, at xa(c) and xb(c).
+The largest square in the upper-left lobe with its diagonal on that line has side xa(c) - xb(c);
+in the lower-right lobe the side is xb(c) - xa(c). With straight segments between the points of
+each curve, xa(c) - xb(c) is linear in c between the c values of the points of either curve. Its
+extremes lie at such values or at the ends of the range that both curves span, so evaluating it
+at every point of both curves and at those two ends finds the maximum exactly.
 """
 import math
 import os
@@ -66,7 +52,9 @@ def read_curves(path):
 
 
 def _crossings(points):
-    """(u, x) pairs with u = y - x, sorted by u and with repeated u dropped."""
+    """(u, x) for each point, u = y - x being the c of the line through it; sorted by u.
+
+    A u that repeats is dropped, since _x_at divides by the step in u."""
     pairs = sorted((y - x, x) for x, y in points)
     out = []
     for u, x in pairs:
@@ -106,6 +94,7 @@ def lobes(curve_a, curve_b):
     if low > high:
         raise CurveError("the two transfer curves span no common range")
     cs = sorted({u for u, _ in pa + pb if low <= u <= high} | {low, high})
+    # a lobe that is not there (a cell with one stable state) stays at 0
     upper_left = lower_right = 0.0
     for c in cs:
         d = _x_at(pa, c) - _x_at(pb, c)
@@ -122,12 +111,13 @@ def snm_from_data(data):
 
 
 def snm_mv(path):
-    """(read SNM, upper-left lobe, lower-right lobe) in mV from a curves file."""
+    """(read SNM, upper-left lobe, lower-right lobe) in mV; the read SNM is the smaller lobe."""
     upper_left, lower_right = snm_from_data(read_curves(path))
     return 1000 * min(upper_left, lower_right), 1000 * upper_left, 1000 * lower_right
 
 
 def locate(argv):
+    """The curves file: argv[1], or the one in that folder; else the one in $SIGNOFF_DIR."""
     if len(argv) > 1:
         path = argv[1]
     else:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. Only the findings of that review that are mended so far are in the table. The others are open, in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -71,3 +71,23 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - No check of host port timing against the macro.
      - Not built yet; the constraints are written into the pending entry of the host port.
      - signoff/pending, host_port.
+   * - R13
+     - high
+     - Every macro bench ran its transient twice, because ngspice in batch mode runs the netlist's .tran again after a .control block that does not end with ``quit``.
+     - Every .control block ends with ``quit``. The energy and start-up decks run the netlist's .tran instead of one of their own.
+     - Whole run of signoff/unaset.toml, each figure printed once (design notes, Batch-mode rerun).
+   * - R14
+     - high
+     - ``reltol=1e-4`` with a 20 ps largest step made the pattern bench time out.
+     - Gear, the default reltol, KLU and a 100 ps largest step on the macro benches, 10 ps on the split bench. CPU time of each bench recorded. The 2% check against the tight settings is not rerun, and the first cut's figures put it at 3.2% at tt.
+     - CPU table in the design notes; settings_check in signoff/pending.
+   * - R18
+     - medium
+     - The pattern started from the checkerboard that it first writes, so its first writes flipped nothing.
+     - The macro benches start from the inverse checkerboard.
+     - pattern row; tests/test_generated.py.
+   * - R20
+     - high
+     - The pending key ``unaset:spec:*`` hid every row at every corner.
+     - Each unmet row is listed under its own key with its figure.
+     - signoff/pending.

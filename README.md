@@ -21,21 +21,24 @@ Leaf cells are xschem schematics in xschem/, the levels above are SPICE in spice
 
 ## Results
 
-Figures from `signoff sim signoff/unaset.toml BENCH --corner CORNER` on the schematic, first cut. Other corners are not run yet.
+Every figure below comes from one whole `signoff run signoff/unaset.toml` of the schematic macro, with estimated wire loads and no extracted column yet. The run took 154 CPU-minutes (20 minutes on 8 cores). Its verdict is SIGNOFF OPEN, so it is not signed off.
 
-| Row | Limit | Figure | Corner | View | Status |
+| Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| access | at most 5 ns | 1.47 ns (1.45 at -40 C, 1.51 at 105 C) | tt | schematic | met at tt, column not yet extracted |
-| read_snm | at least 120 mV | 244 mV | tt | schematic | met at tt |
-| offset | at most 12 mV sigma | 7.49 mV (30 samples) | tt | schematic | met at tt |
+| function_tt | 512 bits | 512 bits | tt | schematic | met |
+| pattern | 512 bits at every corner | 216 bits | ss_cold | schematic | missed at ss_cold, 512 at the other four corners |
+| access | at most 5 ns | no figure at ss_cold 105 C; 1.97 ns elsewhere | fs_hot, -40 C | schematic | open, the macro fails at ss_cold and the column is not extracted yet |
+| access_stretch | under 3.5 ns, printed only | as access | | schematic | not judged while access has no figure |
+| split | at least 80 mV, worst of 25 samples | 476 mV | sf_cold | schematic | met at every corner |
+| offset | at most 12 mV sigma | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
+| read_snm | at least 120 mV | 178 mV | fs_hot | schematic | met at every corner |
 | leakage | at most 10 nA per bit | 4.39 nA | ff_hot | schematic | met |
-| split | at least 80 mV | 733 mV nominal | tt | schematic | met nominal, mismatch not run |
-| function_tt, pattern | 512 bits | run timed out after 60 min | tt | schematic | open |
-| read_energy | at most 2 pJ | 2.82 pJ | tt | schematic | missed, bitlines swing fully |
-| startup | 16 bits | not measured (record cut short, mended, not rerun) | tt | schematic | open |
+| read_energy | at most 2 pJ | 2.78 pJ | tt | schematic | missed, bitlines swing fully |
+| startup | 16 bits | 16 bits | every corner | schematic | met |
+| precharge_after_word_line, early_read, ready_in_cycle | our own sequencing rows | no figure at ss_cold 105 C | ss_cold | schematic | open with the slow corner |
 | model_agreement, logic, flow | | not built | | | open |
 
-Open items are listed in signoff/pending.
+The slow corner (ss, 1.08 V, wcs) fails with 5 ns cycles at both temperatures, and its cause is not found yet. Open items are listed in signoff/pending, and the run times of the benches are in doc/design_notes.rst.
 
 ## Commands
 
