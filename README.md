@@ -23,20 +23,22 @@ Leaf cells are xschem schematics in xschem/, the levels above are SPICE in spice
 
 Every figure below comes from one whole `signoff run signoff/unaset.toml` of the schematic macro, with estimated wire loads and no extracted column yet. The run took 154 CPU-minutes (20 minutes on 8 cores). Its verdict is SIGNOFF OPEN, so it is not signed off.
 
-| Row | Limit | Worst figure | Where | View | Status |
-|---|---|---|---|---|---|
-| function_tt | 512 bits | 512 bits | tt | schematic | met |
-| pattern | 512 bits at every corner | 216 bits | ss_cold | schematic | missed at ss_cold, 512 at the other four corners |
-| access | at most 5 ns | no figure at ss_cold 105 C; 1.97 ns elsewhere | fs_hot, -40 C | schematic | open, the macro fails at ss_cold and the column is not extracted yet |
-| access_stretch | under 3.5 ns, printed only | as access | | schematic | not judged while access has no figure |
-| split | at least 80 mV, worst of 25 samples | 476 mV | sf_cold | schematic | met at every corner |
-| offset | at most 12 mV sigma | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
-| read_snm | at least 120 mV | 178 mV | fs_hot | schematic | met at every corner |
-| leakage | at most 10 nA per bit | 4.39 nA | ff_hot | schematic | met |
-| read_energy | at most 2 pJ | 2.78 pJ | tt | schematic | missed, bitlines swing fully |
-| startup | 16 bits | 16 bits | every corner | schematic | met |
-| precharge_after_word_line, early_read, ready_in_cycle | our own sequencing rows | no figure at ss_cold 105 C | ss_cold | schematic | open with the slow corner |
-| model_agreement, logic, flow | | not built | | | open |
+| Row | Limit | At tt | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 512 bits | 512 bits | 512 bits | tt | schematic | met |
+| pattern | 512 bits at every corner | 512 bits | 216 bits | ss_cold | schematic | missed at ss_cold, 512 at the other four corners |
+| access | at most 5 ns | 1.50 ns at -40 C, 1.56 ns at 105 C | no figure at ss_cold 105 C; 1.97 ns elsewhere | fs_hot, -40 C | schematic | open, the macro fails at ss_cold and the column is not extracted yet |
+| access_stretch | under 3.5 ns, printed only | as access | as access | | schematic | not judged while access has no figure |
+| split | at least 80 mV, worst of 25 samples | 594 mV | 476 mV | sf_cold | schematic | met at every corner |
+| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
+| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | schematic | met at every corner |
+| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | schematic | met |
+| read_energy | at most 2 pJ | 2.78 pJ | 2.78 pJ | tt | schematic | missed, bitlines swing fully |
+| startup | 16 bits | 16 bits | 16 bits | every corner | schematic | met |
+| precharge_after_word_line | at least 0 ps | 419 ps at -40 C, 559 ps at 105 C | no figure at ss_cold 105 C; 329 ps elsewhere | ff_hot, -40 C | schematic | open with the slow corner |
+| early_read | 112 bits | 112 bits | 56 bits | ss_cold | schematic | open with the slow corner |
+| ready_in_cycle | at most 4.7 ns | 3.36 ns at -40 C, 3.76 ns at 105 C | no figure at ss_cold 105 C; 4.64 ns elsewhere | fs_hot, 105 C | schematic | open with the slow corner |
+| model_agreement, logic, flow | | not built | | | | open |
 
 The slow corner (ss, 1.08 V, wcs) fails with 5 ns cycles at both temperatures, and its cause is not found yet. Open items are listed in signoff/pending, and the run times of the benches are in doc/design_notes.rst.
 
