@@ -51,7 +51,7 @@ Probing ports
 Bench run time
 --------------
 
-CPU time of each bench in the whole run of signoff/unaset.toml on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole run took 154 CPU-minutes by ``time`` and 20 minutes of wall time, against the 200 CPU-minutes that CI may spend.
+CPU time of each bench in the whole run of signoff/unaset.toml on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole run took 154 CPU-minutes by ``time`` and 20 minutes of wall time, against the 200 CPU-minutes that CI may spend. The CI run of the same tree in a clean clone took 175 CPU-minutes by the same spans (23 minutes of wall time), so the figure moves by about a seventh with the load on the machine, and the margin to 200 is smaller than the first run shows.
 
 .. list-table::
    :header-rows: 1
