@@ -19,7 +19,7 @@ Replica stacks lagged the word line
    The FS stacks were gated by the set generator's regenerated word line and started 80 ps after the cells. They are now gated by the word line itself.
 
 Replica detector trips late
-   The skewed detector inverter needs a full PMOS threshold below VDD and the fast FS edge couples into its output, so it fires late. With a 77 uA cell the bitline falls about 4 V/ns, and the split at the tail threshold is 733 mV at tt (split bench, nominal). In the whole run the 25 samples a corner gave 474 to 830 mV, with FS at about 0.13 V when the fast-set gate falls. The row is met but the replica times little. A detector with a trip nearer VDD is the next step (replica_split in signoff/pending).
+   The skewed detector inverter needs a full PMOS threshold below VDD and the fast FS edge couples into its output, so it fires late. With a 77 uA cell the bitline falls about 4 V/ns, and the split at the tail threshold is 733 mV at tt (split bench, nominal). In the second whole run (the one in the README) the 25 samples a corner gave 476 to 831 mV, with FS at about 0.13 V when the fast-set gate falls. The row is met but the replica times little. A detector with a trip nearer VDD is the next step (replica_split in signoff/pending).
 
 Word-line end
    SET ends the word line about 800 ps later, through WLEND, the rails and the decoder, so bitlines and FS swing fully in every read.
