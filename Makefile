@@ -24,11 +24,29 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: netlists pytest signoff
 	cat signoff/pending
+
+# read energy by block group, outside CI
+.PHONY: energy-breakdown
+energy-breakdown: netlists
+	$(PYTHON) benches/energy_breakdown.py
+
+# far column core, drawn by Magic in batch
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/column_far.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column_far.tcl < /dev/null
+	@test -s build/layout/column_far.gds || { echo "magic wrote no build/layout/column_far.gds"; exit 1; }
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+.PHONY: crossings
+crossings: netlists layout
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ MACRO_PINS = (["time", "v(csb)", "v(web)"]
               + [f"v(q{bit})" for bit in range(BITS)])
 COLUMNS = {
     "pattern": MACRO_PINS,
-    "access": MACRO_PINS,
+    "access": MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)],
     "split": ["time", "v(bl)", "v(blb)", "v(set)", "v(fs)"],
     "energy": ["time", "i(vdd_macro)", "v(csb)"],
     "leakage": ["time", "i(vcell)", "i(vpre)"],
@@ -188,10 +188,14 @@ def access(waves, vdd, options):
     if not correct:
         raise MeasureError("the record holds no read cycle")
 
+    # A cycle whose CSB fell early waits for READY, so its delay from CSB is no access time
+    period = float(np.median(np.diff([cycle["fall"] for cycle in cycles])))
     worst = None
     counted = 0
-    for cycle in cycles:
+    for index, cycle in enumerate(cycles):
         if cycle["write"]:
+            continue
+        if index and cycle["fall"] - cycles[index - 1]["fall"] < 0.9 * period:
             continue
         old = [at(time, waves[f"v(q{bit})"], cycle["fall"]) > vdd / 2 for bit in range(BITS)]
         new = [before(time, waves[f"v(q{bit})"], cycle["strobe"]) > vdd / 2 for bit in range(BITS)]
@@ -213,7 +217,25 @@ def access(waves, vdd, options):
         raise MeasureError("no read changes every Q bit")
     return [("access_ns", f"{worst * 1e9:.4f}"),
             ("access_reads", str(counted)),
-            ("bits_correct", str(sum(correct)))]
+            ("bits_correct", str(sum(correct))),
+            ("pulse_errors", str(pulse_errors(waves, vdd, cycles)))]
+
+
+def pulse_errors(waves, vdd, cycles):
+    """Cycles without exactly one word-line pulse, on the addressed word, between their CSB fall and the next."""
+    time = waves["time"]
+    rises = [crossings(time, waves[f"v(xdut.wl{word})"], vdd / 2, +1) for word in range(WORDS)]
+    first = cycles[0]["fall"]
+    errors = 0
+    if any(np.any(edges < first) for edges in rises):
+        errors += 1
+    for index, cycle in enumerate(cycles):
+        stop = cycles[index + 1]["fall"] if index + 1 < len(cycles) else time[-1] + 1.0
+        counts = [int(np.sum((edges >= cycle["fall"]) & (edges < stop))) for edges in rises]
+        expected = [1 if word == cycle["address"] else 0 for word in range(WORDS)]
+        if counts != expected:
+            errors += 1
+    return errors
 
 
 def split(waves, vdd, options):

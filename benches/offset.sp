@@ -24,8 +24,9 @@ XCbl BL 0 cparasitic c=15f
 XCblb BLB 0 cparasitic c=15f
 XCq Q 0 cparasitic c=12f
 
-* The bitlines float from a precharged start, one lowered by the trial split, because the
-* cell current moves them by well under 1 mV over the set edge.
+* The bitlines float from a precharged start, one lowered by the trial split. No cell is
+* attached, so the split stays as set; in the array a read cell moves a bitline about 0.3 V
+* in 100 ps at tt, which is why the offset is found with the bitlines held still.
 .ic v(BL)={bl_start} v(BLB)={blb_start} v(Xlatch.HOLD)=0
 
 .control

@@ -19,9 +19,8 @@ Xwwl wl15 0 row_wire
 
 * far column and replica; the other rows stay off, no write, read enable on
 Xfar bl blb fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb set 0 fslow 0 0 0 vdd q vdd 0 column_far
-Xwfar bl blb 0 column_wires
 Xcq q 0 cparasitic c=10f
-Xwctl fs 0 set preb 0 0 0 0 0 0 control_wires
+Xwctl 0 set preb 0 0 0 0 0 0 0 0 0 0 control_wires
 
 * the other 15 columns: accessed cell, precharge, sense amplifier and output latch
 Xcell0 bl0 blb0 wl15 vdd 0 bitcell
@@ -101,38 +100,22 @@ Xout14 sl14 slb14 vdd q14 vdd 0 output_latch
 Xw14 bl14 blb14 0 column_wires
 
 * stored data: the far cell of row 15 holds 1, the rest alternate
-.ic v(xfar.xdata.xcell0.q)=0 v(xfar.xdata.xcell0.qb)={vdd}
-.ic v(xfar.xdata.xcell1.q)={vdd} v(xfar.xdata.xcell1.qb)=0
-.ic v(xfar.xdata.xcell2.q)=0 v(xfar.xdata.xcell2.qb)={vdd}
-.ic v(xfar.xdata.xcell3.q)={vdd} v(xfar.xdata.xcell3.qb)=0
-.ic v(xfar.xdata.xcell4.q)=0 v(xfar.xdata.xcell4.qb)={vdd}
-.ic v(xfar.xdata.xcell5.q)={vdd} v(xfar.xdata.xcell5.qb)=0
-.ic v(xfar.xdata.xcell6.q)=0 v(xfar.xdata.xcell6.qb)={vdd}
-.ic v(xfar.xdata.xcell7.q)={vdd} v(xfar.xdata.xcell7.qb)=0
-.ic v(xfar.xdata.xcell8.q)=0 v(xfar.xdata.xcell8.qb)={vdd}
-.ic v(xfar.xdata.xcell9.q)={vdd} v(xfar.xdata.xcell9.qb)=0
-.ic v(xfar.xdata.xcell10.q)=0 v(xfar.xdata.xcell10.qb)={vdd}
-.ic v(xfar.xdata.xcell11.q)={vdd} v(xfar.xdata.xcell11.qb)=0
-.ic v(xfar.xdata.xcell12.q)=0 v(xfar.xdata.xcell12.qb)={vdd}
-.ic v(xfar.xdata.xcell13.q)={vdd} v(xfar.xdata.xcell13.qb)=0
-.ic v(xfar.xdata.xcell14.q)=0 v(xfar.xdata.xcell14.qb)={vdd}
-.ic v(xfar.xdata.xcell15.q)={vdd} v(xfar.xdata.xcell15.qb)=0
-.ic v(xfar.xreplica.xdummy0.q)=0 v(xfar.xreplica.xdummy0.qb)={vdd}
-.ic v(xfar.xreplica.xdummy1.q)=0 v(xfar.xreplica.xdummy1.qb)={vdd}
-.ic v(xfar.xreplica.xdummy2.q)=0 v(xfar.xreplica.xdummy2.qb)={vdd}
-.ic v(xfar.xreplica.xdummy3.q)=0 v(xfar.xreplica.xdummy3.qb)={vdd}
-.ic v(xfar.xreplica.xdummy4.q)=0 v(xfar.xreplica.xdummy4.qb)={vdd}
-.ic v(xfar.xreplica.xdummy5.q)=0 v(xfar.xreplica.xdummy5.qb)={vdd}
-.ic v(xfar.xreplica.xdummy6.q)=0 v(xfar.xreplica.xdummy6.qb)={vdd}
-.ic v(xfar.xreplica.xdummy7.q)=0 v(xfar.xreplica.xdummy7.qb)={vdd}
-.ic v(xfar.xreplica.xdummy8.q)=0 v(xfar.xreplica.xdummy8.qb)={vdd}
-.ic v(xfar.xreplica.xdummy9.q)=0 v(xfar.xreplica.xdummy9.qb)={vdd}
-.ic v(xfar.xreplica.xdummy10.q)=0 v(xfar.xreplica.xdummy10.qb)={vdd}
-.ic v(xfar.xreplica.xdummy11.q)=0 v(xfar.xreplica.xdummy11.qb)={vdd}
-.ic v(xfar.xreplica.xdummy12.q)=0 v(xfar.xreplica.xdummy12.qb)={vdd}
-.ic v(xfar.xreplica.xdummy13.q)=0 v(xfar.xreplica.xdummy13.qb)={vdd}
-.ic v(xfar.xreplica.xdummy14.q)=0 v(xfar.xreplica.xdummy14.qb)={vdd}
-.ic v(xfar.xreplica.xdummy15.q)=0 v(xfar.xreplica.xdummy15.qb)={vdd}
+.ic v(xfar.xdata_xcell0_q)=0 v(xfar.xdata_xcell0_qb)={vdd}
+.ic v(xfar.xdata_xcell1_q)={vdd} v(xfar.xdata_xcell1_qb)=0
+.ic v(xfar.xdata_xcell2_q)=0 v(xfar.xdata_xcell2_qb)={vdd}
+.ic v(xfar.xdata_xcell3_q)={vdd} v(xfar.xdata_xcell3_qb)=0
+.ic v(xfar.xdata_xcell4_q)=0 v(xfar.xdata_xcell4_qb)={vdd}
+.ic v(xfar.xdata_xcell5_q)={vdd} v(xfar.xdata_xcell5_qb)=0
+.ic v(xfar.xdata_xcell6_q)=0 v(xfar.xdata_xcell6_qb)={vdd}
+.ic v(xfar.xdata_xcell7_q)={vdd} v(xfar.xdata_xcell7_qb)=0
+.ic v(xfar.xdata_xcell8_q)=0 v(xfar.xdata_xcell8_qb)={vdd}
+.ic v(xfar.xdata_xcell9_q)={vdd} v(xfar.xdata_xcell9_qb)=0
+.ic v(xfar.xdata_xcell10_q)=0 v(xfar.xdata_xcell10_qb)={vdd}
+.ic v(xfar.xdata_xcell11_q)={vdd} v(xfar.xdata_xcell11_qb)=0
+.ic v(xfar.xdata_xcell12_q)=0 v(xfar.xdata_xcell12_qb)={vdd}
+.ic v(xfar.xdata_xcell13_q)={vdd} v(xfar.xdata_xcell13_qb)=0
+.ic v(xfar.xdata_xcell14_q)=0 v(xfar.xdata_xcell14_qb)={vdd}
+.ic v(xfar.xdata_xcell15_q)={vdd} v(xfar.xdata_xcell15_qb)=0
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
 .ic v(xcell1.q)={vdd} v(xcell1.qb)=0
 .ic v(xcell2.q)=0 v(xcell2.qb)={vdd}

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, its cause and the fix. Figures come from ``signoff sim`` runs on the schematic at the corner named, or from the whole ``signoff run signoff/unaset.toml`` where that is said.
+Each entry is a failure met while building the macro, its cause and the fix. Figures come from ``signoff sim`` runs on the schematic at the corner named, or from the whole ``signoff run signoff/unaset.toml`` where that is said.
 
 Cell NMOS length
    Longer cell NMOS devices leaked more, not less (ff_hot, W = 0.2 um: 0.87 nA at L = 0.13 um, 7.8 nA at L = 0.35 um, benches/ioff.sp). Every cell NMOS is at minimum length. The cell leaks 4.39 nA per bit at ff_hot (leakage bench).
@@ -19,13 +19,31 @@ Replica stacks lagged the word line
    The FS stacks were gated by the set generator's regenerated word line and started 80 ps after the cells. They are now gated by the word line itself.
 
 Replica detector trips late
-   The skewed detector inverter needs a full PMOS threshold below VDD and the fast FS edge couples into its output, so it fires late. With a 77 uA cell the bitline falls about 4 V/ns, and the split at the tail threshold is 733 mV at tt (split bench, nominal). In the second whole run (the one in the README) the 25 samples a corner gave 476 to 831 mV, with FS at about 0.13 V when the fast-set gate falls. The row is met but the replica times little. A detector with a trip nearer VDD is the next step (replica_split in signoff/pending).
+   The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop (replica_split in signoff/pending). Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge now pulls the detector low once FS is back up.
 
 Word-line end
-   SET ends the word line about 800 ps later, through WLEND, the rails and the decoder, so bitlines and FS swing fully in every read.
+   SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself, so SET reaches the word line through five gates. With the gates on that path sized up, SET to the far end of the word line falling takes 330 to 350 ps at tt and 390 to 400 ps at ss_cold (access bench, -40 C and 105 C). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
 
 Read energy
-   The energy bench gives 2.78 pJ per read at tt against 2 pJ (whole run), because of the full bitline swing above. A shorter word-line end and a replica that fires earlier are the fixes under way.
+   The limit is 2 pJ a read at tt. ``make energy-breakdown`` runs the energy bench with every block group on its own supply, written from spice/unaset.spice by benches/energy_breakdown.py (schematic core). Four rounds of cuts, each measured with the energy bench at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - pJ a read
+      * - First cut
+        - 2.78
+      * - Word line ended through WLEN, data rails released in writes only
+        - 2.74
+      * - Read enable left high through back-to-back reads, WLF pull-up only after SET
+        - 2.63
+      * - Detector reset device, output-latch pull-ups at 0.3 um
+        - 2.50
+      * - Data-latch clock in writes only
+        - 2.40
+
+   The word line now ends sooner, but at 3 V/ns a bitline still swings almost fully within its 450 ps at tt, so the bitline restore stays at 0.65 pJ. The extracted far column and the faster start and word-line-end gates brought the figure back to 2.57 pJ. The row stays open (read_energy in signoff/pending), and the breakdown below shows where the rest goes.
 
 Start-up record
    The first start-up run stopped at 610 ns, 0.5 ns short of the record that the measurement needs after the last CSB fall. The record length now comes from the stimulus script, like every other macro bench. The supply ramp was also cut from 500 ns to 200 ns, with the first CSB fall at 250 ns, because the idle ramp cost 6 CPU-minutes a run at 100 ps steps. A 200 ns ramp is still slow against every gate delay of the macro. Start-up gives 16 of 16 bits at tt (3.5 CPU-minutes) and at every corner in the whole run.
@@ -34,19 +52,193 @@ Batch-mode rerun
    No .control block of the macro benches ended with ``quit``, so ``ngspice -b`` ran the netlist's transient again after the block. The energy and start-up decks also ran a ``tran`` of their own inside the block, so they simulated the record twice even before that. The rerun doubled every macro run, and its measures replaced those of the first run. Every .control block now ends with ``quit``, and each macro deck runs the one ``.tran`` line that benches/stimulus.py writes.
 
 Pattern run time
-   The tt pattern run (322 ns of the whole macro with its bench cells, about 3,400 PSP103 devices) did not finish in 60 minutes with ``reltol=1e-4`` and ``.tran 20p``, because ngspice takes the print step as the largest step when none is given. The macro benches now use gear with the default reltol, KLU and a 100 ps largest step. The pattern run at tt then takes 13.7 CPU-minutes and reads 512 of 512 bits, and an access run at tt takes 2.9 CPU-minutes and gives 1.516 ns (27 C). The first cut's run with the tight settings gave 1.469 ns, so the access moves by 3.2%. That is more than the 2% that we allow a faster setting, and the check is open (settings_check in signoff/pending).
+   The tt pattern run (322 ns of the whole macro with its bench cells, about 3,400 PSP103 devices) did not finish in 60 minutes with ``reltol=1e-4`` and ``.tran 20p``, because ngspice takes the print step as the largest step when none is given. The macro benches now use gear with the default reltol, KLU and a 100 ps largest step. The pattern run at tt then takes 13.7 CPU-minutes and reads 512 of 512 bits, and an access run at tt takes 2.9 CPU-minutes and gives 1.516 ns (27 C). The first cut's run with the tight settings gave 1.469 ns, so the access moves by 3.2%. That is more than the 2% that we allow a faster setting, so the access bench now steps at 20 ps (Simulator settings below).
 
 Pattern start state
    The pattern started from a stored checkerboard equal to the first pattern written, so its first 16 writes flipped no cell and a dead write path would still have read back right. The macro benches now start from the inverse checkerboard, and tests/test_generated.py checks the start state against the script.
 
 Slow corner
-   At ss_cold (ss, 1.08 V, -40 C, wcs) the macro fails with 5 ns cycles. The whole run gave 216 of 512 bits in the pattern, 56 of 112 in the access bench at -40 C, and at 105 C no read of the access bench got every bit right. In that run READY rose 0.73 ns after the write at 42 ns, which suggests that this write started no cycle. The waveforms have not been read yet, so the cause is not known. Every row that this touches is listed in signoff/pending with its figure.
+   At ss_cold the first cut read wrong bits with 5 ns cycles. The waveforms of the access bench showed why. After a write, READY came 5.3 ns after CSB fell, because the word line ended 1.33 ns after SET (through the rails) and the starved detector held FSLOW high 630 ps after FS was restored. The next CSB fall then waited for READY, so the input latches closed after the bench had changed the inputs 0.6 ns after CSB fell, and a CSB pulse that ended before READY was lost altogether. The word line now ends through WLEN, the detector is reset, and READY after a write comes 4.2 to 4.4 ns after CSB at ss_cold. A request latch holds a CSB fall that comes before READY until READY rises, and the hold time counts from the later of CSB fall and READY. The pattern and access benches are right at ss_cold, as the whole run in the README shows.
+
+Input latches closed late
+   Clocking the data latches in writes only through a NOR and an inverter closed them 780 ps after CSB fell at ss_cold, past the 0.6 ns hold, and the first write of the access bench stored half its bits from the next cycle's data. Both latch clocks now come from the cycle latch node, one gate after it, and close the latches about 470 ps after CSB falls at ss_cold.
+
+Early request lost, then repeated
+   The request latch was first cleared while CYC and READY were both high. At ss_cold and 105 C READY falls 1.6 ns into a cycle, so a CSB fall 1.1 ns after the last one was cleared with the running cycle and never started its own. A clear window of CYC and CYC delayed through three inverters then raced the latch: at tt and ff_hot the window closed before the request had flipped, and every cycle started a second one at READY (pattern 32 of 512 bits at ff_hot in a whole run). Clearing until ARM rose again ate an early request at ff_hot, where CSB falls while CYC is still high. The request is now cleared from the start of a cycle until a TAKEN flag sees it low, and TAKEN holds until CYC falls, so the clear ends by itself and a later CSB fall in the same cycle is kept (access bench at ff_hot: 112 bits, no extra word-line pulse).
+
+Operating point at ss_cold
+   After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them.
+
+Net names differ only in case
+   The request latch's inner node n3 shorted to the cycle latch node N3, because SPICE names are not case-sensitive, and every cycle ended as soon as it started. Internal nodes of the control now have distinct names, and MPCWb and MPCWB failed the same way as devices.
+
+Dummy cells at mid-rail
+   In the extracted far column the 16 dummy cells had no start state that the benches could name, and the operating point left all of them at 0.57 V, so the macro drew 0.5 mA in standby at ff_hot and the energy bench counted their current. The dummy cell now has its FS-side node tied to ground, in the schematic and the layout, so its state is fixed from power-up. Standby current at ff_hot is back to 3.4 uA.
 
 Duplicate device name
    The fast set first had two devices named MNR (the PREB inverter and the SET reset), and ngspice stopped with 'device already exists'. The reset device is MNRST.
 
 Probing ports
    A port of a subcircuit takes the name of the parent's net, so ``v(xdut.xctl.ready)`` does not exist and the benches probe ``v(xdut.ready)``.
+
+Simulator settings
+------------------
+
+The access bench was run three ways on the same deck, with gear and KLU throughout: the default reltol with a 100 ps largest step, the default reltol with 20 ps, and reltol=1e-4 with 20 ps, which we take as the reference. At ss_cold the deck was the one before the far column was extracted, and at tt the final one rerun at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reltol=1e-4, 20 ps
+     - default, 20 ps
+     - default, 100 ps
+   * - tt, 27 C
+     - 1.2615 ns, 6.9 CPU-min
+     - 1.2733 ns (+0.9%), 4.7 CPU-min
+     - 1.2842 ns (+1.8%), 3.6 CPU-min
+   * - ss_cold, -40 C
+     - 1.8406 ns, 5.9 CPU-min
+     - 1.8469 ns (+0.3%), 4.3 CPU-min
+     - 1.9028 ns (+3.4%)
+
+A 100 ps largest step misses the 2% bound at ss_cold, and 50 ps was no better (1.8990 ns, +3.2%). reltol=1e-4 with 100 ps came to 1.8407 ns but took 5.9 CPU-minutes. The access bench therefore steps at 20 ps with the default reltol. The other macro benches keep 100 ps, since their figures are bit counts or an energy over whole cycles.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, through benches/crossings.toml, which includes signoff/unaset.toml and adds only the crossing corners. It is outside CI. One run gave the table below (73 CPU-minutes). The control, word-line driver and dummy cell changed while it ran, so the split rows come from the circuit before the dummy-cell tie and the leakage rows from three states of the control. The figures are kept as recorded, and the run is to be repeated on the released circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, -40 C, 1.08 V, bcs
+     - ff, 105 C, 1.08 V, typ
+     - ff, 105 C, 1.08 V, wcs
+     - ff, -40 C, 1.32 V, wcs
+   * - split, nominal
+     - 480 mV
+     - 388 mV
+     - 388 mV
+     - 508 mV
+   * - split, worst of 25 samples
+     - 402 mV
+     - 341 mV
+     - 342 mV
+     - 457 mV
+   * - offset sigma, 30 samples
+     - 7.36 mV
+     - 7.40 mV
+     - 7.39 mV
+     - 7.52 mV
+   * - read SNM
+     - 254 mV
+     - 186 mV
+     - 186 mV
+     - 259 mV
+   * - leakage per bit
+     - 0.005 nA
+     - 3.73 nA
+     - 3.73 nA
+     - 0.07 nA
+   * - start-up
+     - 16 bits
+     - 16 bits
+     - 16 bits
+     - 16 bits
+
+Every row is met at these four crossings. The fifth case, the split with the kit's wire loads at wcs on the schematic core, failed to run: the split deck's start state names the far column's cells as its extraction does (xfar.xdata_xcell0_q), and on the schematic those nodes are xfar.xdata.xcell0.q, so ngspice stops. That case is listed in signoff/pending. The thinnest split is at ff, 105 C and 1.08 V, as the plan expects, but not for its reason: the bench's FS level when the fast-set gate falls is higher there (0.16 V) than at ss (0.07 V), not lower.
+
+Read energy breakdown
+---------------------
+
+``make energy-breakdown`` on the final circuit, schematic core with estimated wire loads, tt, five reads of 10 ns alternating between two words that differ in every bit. Each group's figure includes the lines that its drivers charge (control holds CYC, PREB, RELB, WLEN and the rest, the output latches hold Q and its load). The groups add up to 2.46 pJ. The energy bench with the extracted far column gives 2.62 pJ, so the drawn column and its real wiring add about 0.15 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - pJ a read
+     - Share
+   * - Control
+     - 0.656
+     - 27%
+   * - Precharge (bitline and sense-node restore)
+     - 0.630
+     - 26%
+   * - Output latches and Q
+     - 0.388
+     - 16%
+   * - Fast set (FS restore, SET line)
+     - 0.310
+     - 13%
+   * - Sense amplifiers
+     - 0.170
+     - 7%
+   * - Predecoders
+     - 0.102
+     - 4%
+   * - Input latches of A and WEB
+     - 0.101
+     - 4%
+   * - Word-line drivers
+     - 0.083
+     - 3%
+   * - Set generators
+     - 0.024
+     - 1%
+   * - Data latches, write drivers, cells
+     - 0.000
+     - 0%
+
+Inside the control the largest parts, from a run of the circuit one revision earlier with each PMOS source of the control and the fast set on its own probe, are the PREB driver (0.10 pJ, 17 precharge cells and the fast set), the rail release (0.06 pJ), CYC and its complement, WLEN and the cycle latch. In the fast set the SET driver takes 0.18 pJ, since SET carries 16 tails and 32 decoupling gates. We see no single cut left that reaches 2 pJ. The next candidates are a smaller sense pair (its nodes are restored from the bitlines), smaller tails on SET, and a narrower precharge, all in the drawn core.
+
+Read path stages
+----------------
+
+The stages of a read of word 15 at 17 ns, from the access bench's waveforms with the extracted far column in the macro, against the next-cut column of the plan's budget. Times are between 50% crossings (SET at half the supply, not at the tail threshold, and Q15 for the last stage). The tt column is a rerun of the tt access deck at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt, 27 C
+     - next cut, tt
+     - ss_cold, -40 C
+     - next cut, worst corner
+   * - CSB to CYC, latches closed
+     - 303 ps
+     - 120 ps
+     - 465 ps
+     - 220 ps
+   * - CYC to rails released
+     - 20 ps
+     - 100 ps
+     - 33 ps
+     - 180 ps
+   * - Rails to word line at the far end
+     - 301 ps
+     - 200 ps
+     - 494 ps
+     - 360 ps
+   * - Word line to SET
+     - 308 ps
+     - 200 ps
+     - 513 ps
+     - 350 ps
+   * - SET to Q15
+     - 295 ps
+     - 200 ps
+     - 537 ps
+     - 360 ps
+   * - Access, access bench at -40 C and 105 C
+     - 1.26 to 1.32 ns
+     - 0.82 ns
+     - 2.12 to 2.14 ns
+     - 1.47 ns
+
+The rails are released from the cycle latch node, two gates ahead of CYC, so the first two stages are best read together: 323 ps at tt and 498 ps at ss_cold against 220 and 400 ps. CSB to CYC is five gates (the CSB buffer, the start gate with three devices in series, the two NAND gates of the cycle latch and the CYC buffer), and CYC loads five latches, their wire and a dozen control gates. It is 2.5 times its next-cut figure at tt and stays open. The word line rises four gates after the rails and then charges about 30 fF through the driver. SET follows the word line by 308 ps at tt, because the detector needs about 0.6 V of droop on FS, and the SET to Q stage includes the output latch, whose pull-ups were halved to save energy. Both stay within 1.6 times their figures, and the access is 2.1 ns at the worst corner against the 5 ns limit. The stage_budget entry in signoff/pending keeps this open.
 
 Bench run time
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. Only the findings of that review that are mended so far are in the table. The others are open, in signoff/pending.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. Findings that are not fully mended say so, and stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +79,70 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
    * - R14
      - high
      - ``reltol=1e-4`` with a 20 ps largest step made the pattern bench time out.
-     - Gear, the default reltol, KLU and a 100 ps largest step on the macro benches, 10 ps on the split bench. CPU time of each bench recorded. The 2% check against the tight settings is not rerun, and the first cut's figures put it at 3.2% at tt.
-     - CPU table in the design notes; settings_check in signoff/pending.
+     - Gear, the default reltol, KLU and a 100 ps largest step on the macro benches, 20 ps on the access bench, 10 ps on the split bench. The access figure is within 0.9% of reltol=1e-4 at tt and 0.3% at ss_cold.
+     - Settings check and CPU table in the design notes.
+   * - R15
+     - high
+     - The replica fired late, 300 ps after the word line with 850 mV of split, and its starved detector held READY back about 1 ns.
+     - Six stacks a row with shared drains, and a precharge-gated reset on the detector. The detector still trips late because its PMOS needs about 0.6 V of droop, so this is only partly mended.
+     - split row at every corner with 25 samples; split bench prints fall_ratio and fs_trip_v; replica_split in signoff/pending.
+   * - R16
+     - high
+     - SET ended the word line 800 ps later, through the rails and the decoder.
+     - WLEN, the NOR node of the WLEND latch, is the third input of the low predecoder.
+     - word_line_end row (at most 450 ps) and word_line_pulses row, access bench at every corner, -40 C and 105 C.
+   * - R17
+     - medium
+     - CSB to word line took 0.9 ns at tt.
+     - The rails are released from the cycle latch node and the latch clocks come from it directly. The stage table is measured at tt and ss_cold; the start and rail stages stay above 1.5 times their next-cut figures.
+     - Stage table in the design notes; stage_budget in signoff/pending.
    * - R18
      - medium
      - The pattern started from the checkerboard that it first writes, so its first writes flipped nothing.
      - The macro benches start from the inverse checkerboard.
      - pattern row; tests/test_generated.py.
+   * - R19
+     - low
+     - The offset deck claimed that a read cell moves the bitlines well under 1 mV over the set edge.
+     - Comment corrected: the deck floats the bitlines with no cell attached.
+     - Reading benches/offset.sp.
    * - R20
      - high
      - The pending key ``unaset:spec:*`` hid every row at every corner.
      - Each unmet row is listed under its own key with its figure.
      - signoff/pending.
+   * - R21
+     - high
+     - At ss_cold the macro read wrong bits with 5 ns cycles.
+     - Cause read from the waveforms: READY after a write came 5.3 ns after CSB, so the next cycle waited and sampled changed inputs or was lost. Mended with R15, R16 and a request latch that holds an early CSB fall.
+     - pattern and access rows at ss_cold; ready_in_cycle row at every corner.
+   * - R22
+     - high
+     - Read energy 2.88 pJ at tt against 2 pJ.
+     - Measured breakdown by block group, four rounds of cuts to 2.40 pJ on the schematic core; 2.57 pJ with the extracted far column. Not met.
+     - make energy-breakdown; read_energy row; read_energy in signoff/pending.
+   * - R23
+     - high
+     - With the rails held until CYC fell, the next address reached them while WLEN was high and another word line pulsed.
+     - Rails and WEN withdrawn at WLEND; WLEN falls at SET and stays low until the cycle ends.
+     - word_line_pulses row, all 16 word lines, inputs changing 0.6 ns after CSB falls.
+   * - R24
+     - high
+     - The write stack stayed on into precharge and READY did not wait for a written bitline to recover.
+     - As R23; READY also waits for the precharge delay line.
+     - early_read row, a read of opposite data right after a write, CSB before READY.
+   * - R25
+     - high
+     - The energy budget left out the rails and sense nodes.
+     - Data latches clocked and data rails released in writes only.
+     - Energy breakdown in the design notes; read_energy row.
+   * - R26
+     - medium
+     - The plan claimed 250 to 400 mV of split with 150 ps from word line to SET.
+     - Split aimed at 400 to 600 mV nominal; 440 to 490 mV on the extracted core.
+     - split row at every corner.
+   * - R27
+     - medium
+     - An early CSB fall was captured with inputs that changed 0.6 ns after it.
+     - Hold stated from the later of CSB fall and READY; the early cycle's inputs are held until 0.3 ns before the next fall, and the next fall comes two periods after the write.
+     - early_read row; benches/stimulus.py.

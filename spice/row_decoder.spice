@@ -1,6 +1,6 @@
-* row decoder: two 2-to-4 predecoders and 16 word-line drivers
-.subckt row_decoder AT0 AF0 AT1 AF1 AT2 AF2 AT3 AF3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-Xlow AT0 AF0 AT1 AF1 PL0 PL1 PL2 PL3 VDD VSS predecoder
+* row decoder: two 2-to-4 predecoders, the low one gated by WLEN, and 16 word-line drivers
+.subckt row_decoder AT0 AF0 AT1 AF1 AT2 AF2 AT3 AF3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+Xlow AT0 AF0 AT1 AF1 WLEN PL0 PL1 PL2 PL3 VDD VSS predecoder_enable
 Xhigh AT2 AF2 AT3 AF3 PH0 PH1 PH2 PH3 VDD VSS predecoder
 Xwl0 PL0 PH0 WL0 VDD VSS wl_driver
 Xwl1 PL1 PH0 WL1 VDD VSS wl_driver

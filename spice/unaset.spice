@@ -7,34 +7,34 @@
 
 .subckt unaset CSB WEB A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
-* input latches
+* input latches; the data latches are clocked and their rails released in writes only
 Xlwe WEB CYC CYCB RELB WET WEF LWE VDD VSS input_latch
 Xla0 A0 CYC CYCB RELB AT0 AF0 LA0 VDD VSS input_latch
 Xla1 A1 CYC CYCB RELB AT1 AF1 LA1 VDD VSS input_latch
 Xla2 A2 CYC CYCB RELB AT2 AF2 LA2 VDD VSS input_latch
 Xla3 A3 CYC CYCB RELB AT3 AF3 LA3 VDD VSS input_latch
-Xld0 D0 CYC CYCB RELB DT0 DF0 LD0 VDD VSS input_latch
-Xld1 D1 CYC CYCB RELB DT1 DF1 LD1 VDD VSS input_latch
-Xld2 D2 CYC CYCB RELB DT2 DF2 LD2 VDD VSS input_latch
-Xld3 D3 CYC CYCB RELB DT3 DF3 LD3 VDD VSS input_latch
-Xld4 D4 CYC CYCB RELB DT4 DF4 LD4 VDD VSS input_latch
-Xld5 D5 CYC CYCB RELB DT5 DF5 LD5 VDD VSS input_latch
-Xld6 D6 CYC CYCB RELB DT6 DF6 LD6 VDD VSS input_latch
-Xld7 D7 CYC CYCB RELB DT7 DF7 LD7 VDD VSS input_latch
-Xld8 D8 CYC CYCB RELB DT8 DF8 LD8 VDD VSS input_latch
-Xld9 D9 CYC CYCB RELB DT9 DF9 LD9 VDD VSS input_latch
-Xld10 D10 CYC CYCB RELB DT10 DF10 LD10 VDD VSS input_latch
-Xld11 D11 CYC CYCB RELB DT11 DF11 LD11 VDD VSS input_latch
-Xld12 D12 CYC CYCB RELB DT12 DF12 LD12 VDD VSS input_latch
-Xld13 D13 CYC CYCB RELB DT13 DF13 LD13 VDD VSS input_latch
-Xld14 D14 CYC CYCB RELB DT14 DF14 LD14 VDD VSS input_latch
-Xld15 D15 CYC CYCB RELB DT15 DF15 LD15 VDD VSS input_latch
+Xld0 D0 CYCW CYCWB RELDB DT0 DF0 LD0 VDD VSS input_latch
+Xld1 D1 CYCW CYCWB RELDB DT1 DF1 LD1 VDD VSS input_latch
+Xld2 D2 CYCW CYCWB RELDB DT2 DF2 LD2 VDD VSS input_latch
+Xld3 D3 CYCW CYCWB RELDB DT3 DF3 LD3 VDD VSS input_latch
+Xld4 D4 CYCW CYCWB RELDB DT4 DF4 LD4 VDD VSS input_latch
+Xld5 D5 CYCW CYCWB RELDB DT5 DF5 LD5 VDD VSS input_latch
+Xld6 D6 CYCW CYCWB RELDB DT6 DF6 LD6 VDD VSS input_latch
+Xld7 D7 CYCW CYCWB RELDB DT7 DF7 LD7 VDD VSS input_latch
+Xld8 D8 CYCW CYCWB RELDB DT8 DF8 LD8 VDD VSS input_latch
+Xld9 D9 CYCW CYCWB RELDB DT9 DF9 LD9 VDD VSS input_latch
+Xld10 D10 CYCW CYCWB RELDB DT10 DF10 LD10 VDD VSS input_latch
+Xld11 D11 CYCW CYCWB RELDB DT11 DF11 LD11 VDD VSS input_latch
+Xld12 D12 CYCW CYCWB RELDB DT12 DF12 LD12 VDD VSS input_latch
+Xld13 D13 CYCW CYCWB RELDB DT13 DF13 LD13 VDD VSS input_latch
+Xld14 D14 CYCW CYCWB RELDB DT14 DF14 LD14 VDD VSS input_latch
+Xld15 D15 CYCW CYCWB RELDB DT15 DF15 LD15 VDD VSS input_latch
 
 * control
-Xctl CSB SET WLF FSLOW LWE WEF CYC CYCB RELB PREB WEN RD READY DONE VDD VSS control
+Xctl CSB SET WLF FSLOW LWE WEF CYC CYCB CYCW CYCWB RELB RELDB WLEN PREB WEN RD READY DONE VDD VSS control
 
 * row decoder
-Xdec AT0 AF0 AT1 AF1 AT2 AF2 AT3 AF3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+Xdec AT0 AF0 AT1 AF1 AT2 AF2 AT3 AF3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
 * array, bit 15 beside the replica column at the word lines' far end
 Xcol0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WEN DT0 DF0 RD Q0 VDD VSS column
@@ -54,7 +54,7 @@ Xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL
 Xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WEN DT14 DF14 RD Q14 VDD VSS column
 Xfar BL15 BLB15 FS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WLF FSLOW WEN DT15 DF15 RD Q15 VDD VSS column_far
 
-* wire loads
+* wire loads; bitlines 15 and FS are wired in the drawn far column
 Xwbl0 BL0 BLB0 VSS column_wires
 Xwbl1 BL1 BLB1 VSS column_wires
 Xwbl2 BL2 BLB2 VSS column_wires
@@ -70,7 +70,6 @@ Xwbl11 BL11 BLB11 VSS column_wires
 Xwbl12 BL12 BLB12 VSS column_wires
 Xwbl13 BL13 BLB13 VSS column_wires
 Xwbl14 BL14 BLB14 VSS column_wires
-Xwbl15 BL15 BLB15 VSS column_wires
 Xwwl0 WL0 VSS row_wire
 Xwwl1 WL1 VSS row_wire
 Xwwl2 WL2 VSS row_wire
@@ -107,5 +106,5 @@ Xwd12 DT12 DF12 VSS rail_wires
 Xwd13 DT13 DF13 VSS rail_wires
 Xwd14 DT14 DF14 VSS rail_wires
 Xwd15 DT15 DF15 VSS rail_wires
-Xwctl FS WLF SET PREB WEN RD CYC CYCB RELB VSS control_wires
+Xwctl WLF SET PREB WEN RD CYC CYCB CYCW CYCWB RELB RELDB WLEN VSS control_wires
 .ends unaset

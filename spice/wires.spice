@@ -10,17 +10,20 @@ Xblb BLB VSS cparasitic c=8f
 Xwl WL VSS cparasitic c=10f
 .ends row_wire
 
-* control lines along the array and the latch row
-.subckt control_wires FS WLF SET PREB WEN RD CYC CYCB RELB VSS
-Xfs FS VSS cparasitic c=8f
+* control lines along the array and the latch row; FS lies wholly in the drawn far column
+.subckt control_wires WLF SET PREB WEN RD CYC CYCB CYCW CYCWB RELB RELDB WLEN VSS
 Xwlf WLF VSS cparasitic c=8f
 Xset SET VSS cparasitic c=10f
 Xpreb PREB VSS cparasitic c=10f
 Xwen WEN VSS cparasitic c=10f
 Xrd RD VSS cparasitic c=10f
-Xcyc CYC VSS cparasitic c=15f
-Xcycb CYCB VSS cparasitic c=15f
-Xrelb RELB VSS cparasitic c=15f
+Xcyc CYC VSS cparasitic c=8f
+Xcycb CYCB VSS cparasitic c=5f
+Xcycw CYCW VSS cparasitic c=12f
+Xcycwb CYCWB VSS cparasitic c=12f
+Xrelb RELB VSS cparasitic c=5f
+Xreldb RELDB VSS cparasitic c=12f
+Xwlen WLEN VSS cparasitic c=4f
 .ends control_wires
 
 * a rail pair from the latch row into the array or the decoder

@@ -86,6 +86,15 @@ def macro_record(cycles, tail=1.5 * NS):
             begin = index * PERIOD + 1.05 * NS + delay
             points += [(begin, points[-1][1]), (begin + 0.2 * NS, q[bit])]
         columns[f"v(q{bit})"] = pwl(time, points + [(end, points[-1][1])])
+
+    # One word-line pulse a cycle on the addressed word, 0.3 to 0.8 ns after CSB falls
+    for line in range(16):
+        points = [(0.0, 0.0)]
+        for index, (_, address, *_) in enumerate(cycles):
+            if address == line:
+                rise = index * PERIOD + 1.05 * NS + 0.3 * NS
+                points += [(rise, 0.0), (rise + 0.05 * NS, VDD), (rise + 0.5 * NS, VDD), (rise + 0.55 * NS, 0.0)]
+        columns[f"v(xdut.wl{line})"] = pwl(time, points + [(end, 0.0)])
     return columns
 
 
@@ -190,6 +199,40 @@ def test_access_waits_for_the_last_entry_into_the_band(tmp_path, capsys):
     code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
     assert code == 0
     assert figures["access_ns"] == pytest.approx(1.7 + 0.005, abs=1e-4)
+
+
+def test_access_counts_word_line_pulses(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 0
+
+    # A second pulse on another word in cycle 4, and a missing pulse in cycle 5
+    time = columns["time"]
+    extra = (time >= 4 * PERIOD + 2.5 * NS) & (time <= 4 * PERIOD + 2.8 * NS)
+    columns["v(xdut.wl9)"][extra] = VDD
+    missing = (time >= 5 * PERIOD) & (time < 6 * PERIOD)
+    columns["v(xdut.wl7)"][missing] = 0.0
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 2
+
+
+def test_access_leaves_out_an_early_read(tmp_path, capsys):
+    # The CSB fall of the read of word 6 moves 1.05 ns earlier, inside the period, so it waits
+    # for READY and its 3 ns from CSB is no access time
+    cycles = access_cycles(0.5 * NS, 0.5 * NS)
+    columns = macro_record(cycles)
+    time = columns["time"]
+    fall = 4 * PERIOD + 1.05 * NS
+    shift = (time >= 4 * PERIOD) & (time < fall + 0.1 * NS)
+    columns["v(csb)"][shift] = 0.0
+    for bit in range(16):
+        late = (time >= 4 * PERIOD) & (time < fall + 3.0 * NS)
+        columns[f"v(q{bit})"][late] = VDD
+    path = write_waves(tmp_path / "waves.txt", columns)
+    code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["access_reads"] == 1
+    assert figures["access_ns"] == pytest.approx(0.5 + 0.9 * 0.2, abs=1e-4)
 
 
 def test_access_fails_without_a_full_read(tmp_path, capsys):

@@ -22,58 +22,64 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=FSLOW}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {strong against MNT for the high trip, drives the NAND directly} 480 40 0 0 0.2 0.2 {}
+T {detector, strong against MNT for the high trip} 480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNT l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=FSLOW}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {long so the trip sits about 0.35 V below VDD} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3a l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=FSLOW}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=FSETB}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {one stage from the detector to the fast set, and PREB turns the fast set off before the SET reset} 1280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3b l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, so the trip sits high} 880 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNTR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=FSLOW}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {pulls the detector low as soon as precharge has FS back up, because READY waits for it} 1280 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=FSLOW}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=FSETB}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {NAND pull-up} 1680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN3a l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=FSETB}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=FSLOW}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {two in series, so twice the inverter width} 2080 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN3b l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=n3}
-C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {one small gate on the detector} 1680 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=FSETB}
+C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {PREB turns the fast set off before the SET reset} 2080 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN3a l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=FSETB}
+C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=FSLOW}
+C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {NAND pull-down} 80 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPFS l=0.13u w=10.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=FSETB}
-C {lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 420 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {lifts 16 tails, 32 decoupling gates and the wire, about 110 fF, in about 60 ps} 480 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two in series} 80 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN3b l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l29 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {NAND pull-down} 480 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPFS l=0.13u w=10.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 200 0 0 {name=l34 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 820 230 0 0 {name=l35 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 780 200 0 0 {name=l34 sig_type=std_logic lab=FSETB}
+C {lab_pin.sym} 820 230 0 0 {name=l35 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 820 200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {pull-up} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=PRE}
+T {lifts 16 tails, 32 decoupling gates and the wire, about 110 fF, in about 60 ps} 880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {pull-down} 1280 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNRST l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l41 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1580 200 0 0 {name=l42 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {pull-up} 1280 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l41 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1580 200 0 0 {name=l42 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {SET reset once precharge is back on} 1680 240 0 0 0.2 0.2 {}
+T {pull-down} 1680 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MNRST l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=l45 sig_type=std_logic lab=SET}
+C {lab_pin.sym} 1980 200 0 0 {name=l46 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2020 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {SET reset once precharge is back on} 2080 240 0 0 0.2 0.2 {}

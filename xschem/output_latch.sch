@@ -59,8 +59,8 @@ C {lab_pin.sym} 980 170 0 0 {name=l29 lab=FOOT1}
 C {lab_pin.sym} 940 200 0 0 {name=l30 lab=RD}
 C {lab_pin.sym} 980 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {storage latch, pull-up weaker than a stack} 50 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {storage latch, pull-up small because a stack fights it on every read} 50 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=HOLD}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=HOLDB}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 340 370 0 0 {name=l37 lab=HOLDB}
 C {lab_pin.sym} 300 400 0 0 {name=l38 lab=HOLD}
 C {lab_pin.sym} 340 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 340 400 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {storage latch, same as M9} 690 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 370 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 620 400 0 0 {name=l42 lab=HOLDB}

@@ -27,25 +27,25 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=AF1}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {NAND pull-up} 480 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN0a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=AF0}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {two in series, so twice the inverter width} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN0b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=AF1}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 1280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP0d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP0d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {four word-line NAND gates and the column wire} 1680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN0d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN0d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
@@ -63,25 +63,25 @@ C {lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=AF1}
 C {lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 420 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {NAND pull-up} 480 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN1a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l33 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 780 200 0 0 {name=l34 sig_type=std_logic lab=AT0}
 C {lab_pin.sym} 820 230 0 0 {name=l35 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {two in series, so twice the inverter width} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN1b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=AF1}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 1280 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MP1d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MP1d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 200 0 0 {name=l42 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1620 200 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {four word-line NAND gates and the column wire} 1680 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MN1d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MN1d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l45 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1980 200 0 0 {name=l46 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 2020 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
@@ -99,25 +99,25 @@ C {lab_pin.sym} 380 400 0 0 {name=l54 sig_type=std_logic lab=AT1}
 C {lab_pin.sym} 420 430 0 0 {name=l55 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 420 400 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {NAND pull-up} 480 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MN2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MN2a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l57 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 780 400 0 0 {name=l58 sig_type=std_logic lab=AF0}
 C {lab_pin.sym} 820 430 0 0 {name=l59 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 820 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {two in series, so twice the inverter width} 880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MN2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MN2b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l61 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1180 400 0 0 {name=l62 sig_type=std_logic lab=AT1}
 C {lab_pin.sym} 1220 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 1280 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MP2d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MP2d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 400 0 0 {name=l66 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1620 430 0 0 {name=l67 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1620 400 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {four word-line NAND gates and the column wire} 1680 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MN2d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MN2d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 sig_type=std_logic lab=VSS}
@@ -135,25 +135,25 @@ C {lab_pin.sym} 380 600 0 0 {name=l78 sig_type=std_logic lab=AT1}
 C {lab_pin.sym} 420 630 0 0 {name=l79 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 420 600 0 0 {name=l80 sig_type=std_logic lab=VDD}
 T {NAND pull-up} 480 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN3a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN3a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l81 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 780 600 0 0 {name=l82 sig_type=std_logic lab=AT0}
 C {lab_pin.sym} 820 630 0 0 {name=l83 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 820 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {two in series, so twice the inverter width} 880 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN3b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN3b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l85 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1180 600 0 0 {name=l86 sig_type=std_logic lab=AT1}
 C {lab_pin.sym} 1220 630 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 1280 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP3d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP3d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 600 0 0 {name=l90 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 1620 630 0 0 {name=l91 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1620 600 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {four word-line NAND gates and the column wire} 1680 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MN3d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MN3d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l93 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1980 600 0 0 {name=l94 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 2020 630 0 0 {name=l95 sig_type=std_logic lab=VSS}

@@ -7,9 +7,9 @@ unaset is a 16-word by 16-bit self-timed SRAM macro for IHP SG13G2, the packet b
 ```
  CSB WEB A[3:0] D[15:0]
     |     |      |
- [input latches]--[control]--PREB, WEN, RD, RELB
-    | rails            |
- [predecoders]         |
+ [input latches]--[control]--PREB, WEN, RD, RELB, RELDB, WLEN
+    | rails            |  ^ SET, WLF, FSLOW
+ [predecoders, the low one gated by WLEN]
  [word-line drivers]-->WL0..WL15-->[16 x 16 array of 6T cells]-->[set generators, FS]
                                      |  precharge, write drivers    |
                                      |  sense amplifiers <---- SET--+
@@ -17,7 +17,13 @@ unaset is a 16-word by 16-bit self-timed SRAM macro for IHP SG13G2, the packet b
                                    Q[15:0]
 ```
 
-Leaf cells are xschem schematics in xschem/, the levels above are SPICE in spice/, and every specification row has a plain ngspice testbench in benches/.
+Leaf cells are xschem schematics in xschem/, the levels above them are SPICE in spice/, and every specification row has a plain ngspice testbench in benches/. A cycle starts at a CSB fall, or at READY for a fall that came before it. SET ends the word line through WLEN, and the data latches are clocked and their rails released only in writes.
+
+## Drawn core
+
+The far column (bit 15 with its 16 cells, precharge, sense amplifier, output latch and write driver) and the replica column (16 dummy cells, 16 set generators and the fast set) are drawn by one Magic script, layout/column_far.tcl, on a 2.21 by 2.63 um cell under the ordinary logic rules. The core is 17.2 by 66.3 um. `signoff run signoff/far_column.toml` checks it with the kit's KLayout DRC deck and LVS, and every macro bench simulates its capacitance extraction in place of the schematic column.
+
+<img src="doc/plots/column_far.png" width="190" alt="Drawn far column and replica column">
 
 ## Results
 
