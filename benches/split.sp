@@ -139,8 +139,8 @@ Vvtg vtg 0 0
 
 .control
 save v(bl) v(blb) v(set) v(fs) v(xfar.xreplica.xfast.fsetb) v(wl15) v(fslow) i(vvtd)
-* a 10 ps step moves the split by under 0.5% against 5 ps and saves a sixth of the run
-tran 10p 4n
+* a 20 ps step moves the split by under 0.5% against 10 ps, and 10 ps did against 5 ps
+tran 20p 4n
 let fastset = v(xfar.xreplica.xfast.fsetb)
 dc vvtg 0 1 1m
 meas dc tailvt when i(vvtd)=-1.154e-6

@@ -243,7 +243,7 @@ The rails are released from the cycle latch node, two gates ahead of CYC, so the
 Bench run time
 --------------
 
-CPU time of each bench in the whole run of signoff/unaset.toml on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole run took 154 CPU-minutes by ``time`` and 20 minutes of wall time, against the 200 CPU-minutes that CI may spend. The CI run of the same tree in a clean clone took 175 CPU-minutes by the same spans (23 minutes of wall time), so the figure moves by about a seventh with the load on the machine, and the margin to 200 is smaller than the first run shows.
+CPU time of each bench in the CI run of commit e133328 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 203.8 CPU-minutes by ``time`` (29 minutes of wall time), over the 200 CPU-minutes that CI may spend. The access bench steps at 20 ps since the settings check, which costs about a third more a run, and the pattern runs now simulate the extracted far column.
 
 .. list-table::
    :header-rows: 1
@@ -254,35 +254,35 @@ CPU time of each bench in the whole run of signoff/unaset.toml on 8 cores, summe
      - Longest run
    * - pattern
      - 5
-     - 65.3
-     - 14.3
+     - 74.9
+     - 18.0
    * - split
      - 125
-     - 37.8
-     - 0.5
+     - 50.5
+     - 0.6
    * - access
      - 10
-     - 27.6
-     - 3.2
+     - 46.6
+     - 7.4
    * - startup
      - 5
-     - 11.3
-     - 2.4
+     - 14.3
+     - 3.0
    * - offset
      - 150
-     - 9.0
+     - 10.8
      - 0.1
    * - energy
      - 1
-     - 2.7
-     - 2.7
-   * - leakage
+     - 3.6
+     - 3.6
+   * - leakage (and its planted fault)
      - 1
-     - 1.6
-     - 1.6
+     - 2.0
+     - 2.0
    * - snm
      - 5
      - under 0.1
      - under 0.1
 
-The run before it took 227 CPU-minutes. Three changes brought it down. Our own sequencing rows now use the access runs at -40 C and 105 C, which the access row needs anyway, so the five runs at the corners' own temperatures are gone. The start-up ramp is 200 ns instead of 500 ns. The split bench steps at 10 ps instead of 5 ps. A 200 ps largest step on the pattern bench was tried and left out, because it saved only 8% (12.6 against 13.7 CPU-minutes at tt, both 512 bits).
+To come back under 200, the split bench now steps at 20 ps instead of 10 ps. At tt, ss_cold and ff_hot that moves the nominal split by 0.5% at most (483.6 to 485.9 mV at tt) and cuts a run from 21.3 to 18.5 CPU-seconds, about 6 CPU-minutes over the 125 runs. A 200 ps largest step on the pattern bench saved only 8% at tt in an earlier trial and is left out, because the input latches close with about 130 ps of margin to the hold time at ss_cold.

@@ -27,26 +27,28 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/unaset.toml` of the schematic macro, with estimated wire loads and no extracted column yet. The run took 154 CPU-minutes (20 minutes on 8 cores). Its verdict is SIGNOFF OPEN, so it is not signed off.
+Every figure below comes from the CI run (`.ci/run`) of commit e133328 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 485 mV on its own bench at tt, ss_cold and ff_hot).
 
-| Row | Limit | At tt | Worst figure | Where | View | Status |
-|---|---|---|---|---|---|---|
-| function_tt | 512 bits | 512 bits | 512 bits | tt | schematic | met |
-| pattern | 512 bits at every corner | 512 bits | 216 bits | ss_cold | schematic | missed at ss_cold, 512 at the other four corners |
-| access | at most 5 ns | 1.50 ns at -40 C, 1.56 ns at 105 C | no figure at ss_cold 105 C; 1.97 ns elsewhere | fs_hot, -40 C | schematic | open, the macro fails at ss_cold and the column is not extracted yet |
-| access_stretch | under 3.5 ns, printed only | as access | as access | | schematic | not judged while access has no figure |
-| split | at least 80 mV, worst of 25 samples | 594 mV | 476 mV | sf_cold | schematic | met at every corner |
-| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
-| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | schematic | met at every corner |
-| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | schematic | met |
-| read_energy | at most 2 pJ | 2.78 pJ | 2.78 pJ | tt | schematic | missed, bitlines swing fully |
-| startup | 16 bits | 16 bits | 16 bits | every corner | schematic | met |
-| precharge_after_word_line | at least 0 ps | 419 ps at -40 C, 559 ps at 105 C | no figure at ss_cold 105 C; 329 ps elsewhere | ff_hot, -40 C | schematic | open with the slow corner |
-| early_read | 112 bits | 112 bits | 56 bits | ss_cold | schematic | open with the slow corner |
-| ready_in_cycle | at most 4.7 ns | 3.36 ns at -40 C, 3.76 ns at 105 C | no figure at ss_cold 105 C; 4.64 ns elsewhere | fs_hot, 105 C | schematic | open with the slow corner |
-| model_agreement, logic, flow | | not built | | | | open |
+| Row | Limit | At tt | Worst figure | Where | Status |
+|---|---|---|---|---|---|
+| function_tt | 512 bits | 512 bits | 512 bits | tt | met |
+| pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | met |
+| access | at most 5 ns | 1.25 ns at -40 C, 1.31 ns at 105 C | 2.08 ns | ss_cold, -40 C | met |
+| access_stretch | under 3.5 ns, printed only | as access | 2.08 ns | ss_cold, -40 C | met |
+| split | at least 80 mV, worst of 25 samples | 426 mV | 352 mV | sf_cold | met at every corner (352 to 546 mV over corners and samples) |
+| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | met at every corner |
+| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | met at every corner |
+| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | met |
+| read_energy | at most 2 pJ | 2.62 pJ | 2.62 pJ | tt | missed, see the design notes |
+| startup | 16 bits | 16 bits | 16 bits | every corner | met |
+| precharge_after_word_line | at least 0 ps | 736 ps at -40 C | 474 ps | ff_hot, -40 C | met |
+| early_read | 112 bits | 112 bits | 112 bits | every corner | met |
+| ready_in_cycle | at most 4.7 ns | 2.65 ns at -40 C, 2.88 ns at 105 C | 4.37 ns | ss_cold, 105 C | met |
+| word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | met |
+| word_line_pulses | 0 cycles | 0 | 0 | every corner | met |
+| model_agreement, logic, flow | | not built | | | open |
 
-The slow corner (ss, 1.08 V, wcs) fails with 5 ns cycles at both temperatures, and its cause is not found yet. Open items are listed in signoff/pending, and the run times of the benches are in doc/design_notes.rst.
+The planted leakage fault (cell pull-downs at 0.25 um) and the planted layout fault (dummy-cell tie left out) are both caught. Open items are listed in signoff/pending, and the design notes hold the stage table, the energy breakdown, the crossings, the settings check and the CPU time of every bench.
 
 ## Commands
 
@@ -54,5 +56,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ```
 make        # netlists and the pattern bench at tt
-make test   # netlists, Python tests and signoff run on every configuration in signoff/
+make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
+
+Outside CI, `make energy-breakdown` gives the read energy by block group and `make crossings` runs each block's shortest bench at the crossings of the corner ranges. The project also needs Magic and KLayout for the drawn core.
