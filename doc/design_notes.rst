@@ -22,7 +22,7 @@ Replica detector trips late
    The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop (replica_split in signoff/pending). Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge now pulls the detector low once FS is back up.
 
 Word-line end
-   SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself, so SET reaches the word line through five gates. With the gates on that path sized up, SET to the far end of the word line falling takes 330 to 350 ps at tt and 390 to 400 ps at ss_cold (access bench, -40 C and 105 C). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
+   SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself, so SET reaches the word line through five gates. With the gates on that path sized up, SET to the far end of the word line falling takes 242 to 251 ps at tt and 384 to 385 ps at ss_cold (word_line_end row in the CI run, -40 C and 105 C). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
 
 Read energy
    The limit is 2 pJ a read at tt. ``make energy-breakdown`` runs the energy bench with every block group on its own supply, written from spice/unaset.spice by benches/energy_breakdown.py (schematic core). Four rounds of cuts, each measured with the energy bench at tt:
@@ -43,7 +43,7 @@ Read energy
       * - Data-latch clock in writes only
         - 2.40
 
-   The word line now ends sooner, but at 3 V/ns a bitline still swings almost fully within its 450 ps at tt, so the bitline restore stays at 0.65 pJ. The extracted far column and the faster start and word-line-end gates brought the figure back to 2.57 pJ. The row stays open (read_energy in signoff/pending), and the breakdown below shows where the rest goes.
+   The word line now ends sooner, but at 3 V/ns a bitline still swings almost fully within its 450 ps at tt, so the bitline restore stays at 0.65 pJ. The extracted far column, the faster start and word-line-end gates and the request latch brought the figure back to 2.62 pJ (CI run). The row stays open (read_energy in signoff/pending), and the breakdown below shows where the rest goes.
 
 Start-up record
    The first start-up run stopped at 610 ns, 0.5 ns short of the record that the measurement needs after the last CSB fall. The record length now comes from the stimulus script, like every other macro bench. The supply ramp was also cut from 500 ns to 200 ns, with the first CSB fall at 250 ns, because the idle ramp cost 6 CPU-minutes a run at 100 ps steps. A 200 ns ramp is still slow against every gate delay of the macro. Start-up gives 16 of 16 bits at tt (3.5 CPU-minutes) and at every corner in the whole run.
@@ -243,7 +243,7 @@ The rails are released from the cycle latch node, two gates ahead of CYC, so the
 Bench run time
 --------------
 
-CPU time of each bench in the CI run of commit e133328 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 203.8 CPU-minutes by ``time`` (29 minutes of wall time), over the 200 CPU-minutes that CI may spend. The access bench steps at 20 ps since the settings check, which costs about a third more a run, and the pattern runs now simulate the extracted far column.
+CPU time of each bench in the CI run of commit 8be8e32 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 207 CPU-minutes by ``time`` (29 minutes of wall time), over the 200 CPU-minutes that CI may spend. The access bench steps at 20 ps since the settings check, which costs about a third more a run, and the macro benches now simulate the extracted far column.
 
 .. list-table::
    :header-rows: 1
@@ -254,35 +254,35 @@ CPU time of each bench in the CI run of commit e133328 in a clean clone on 8 cor
      - Longest run
    * - pattern
      - 5
-     - 74.9
-     - 18.0
-   * - split
-     - 125
-     - 50.5
-     - 0.6
+     - 79.1
+     - 18.8
    * - access
      - 10
-     - 46.6
-     - 7.4
+     - 48.7
+     - 7.7
+   * - split
+     - 125
+     - 47.6
+     - 0.6
    * - startup
      - 5
-     - 14.3
-     - 3.0
+     - 13.1
+     - 2.7
    * - offset
      - 150
-     - 10.8
+     - 10.1
      - 0.1
    * - energy
      - 1
-     - 3.6
-     - 3.6
+     - 3.4
+     - 3.4
    * - leakage (and its planted fault)
      - 1
-     - 2.0
-     - 2.0
+     - 1.9
+     - 1.9
    * - snm
      - 5
      - under 0.1
      - under 0.1
 
-To come back under 200, the split bench now steps at 20 ps instead of 10 ps. At tt, ss_cold and ff_hot that moves the nominal split by 0.5% at most (483.6 to 485.9 mV at tt) and cuts a run from 21.3 to 18.5 CPU-seconds, about 6 CPU-minutes over the 125 runs. A 200 ps largest step on the pattern bench saved only 8% at tt in an earlier trial and is left out, because the input latches close with about 130 ps of margin to the hold time at ss_cold.
+The CI run of the commit before (e133328) took 203.8 CPU-minutes. Between the two, the split bench went from a 10 ps to a 20 ps step. At tt, ss_cold and ff_hot that moves the nominal split by 0.5% at most (483.6 to 485.9 mV at tt) and cut a single run from 21.3 to 18.5 CPU-seconds, but the split's spans in CI fell only from 50.5 to 47.6 CPU-minutes and the whole run came out 3 CPU-minutes higher, so the run-to-run spread of a loaded machine is as large as the saving. The budget is still missed (ci_time in signoff/pending). The next candidates are a shorter start-up ramp and fewer pattern cycles per run at the corners other than tt. A 200 ps largest step on the pattern bench saved only 8% at tt in an earlier trial and is left out, because the input latches close with about 130 ps of margin to the hold time at ss_cold.

@@ -27,28 +27,28 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`) of commit e133328 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 485 mV on its own bench at tt, ss_cold and ff_hot).
+Every figure below comes from the CI run (`.ci/run`) of commit 8be8e32 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 485 mV on its own bench at tt, ss_cold and ff_hot).
 
-| Row | Limit | At tt | Worst figure | Where | Status |
-|---|---|---|---|---|---|
-| function_tt | 512 bits | 512 bits | 512 bits | tt | met |
-| pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | met |
-| access | at most 5 ns | 1.25 ns at -40 C, 1.31 ns at 105 C | 2.08 ns | ss_cold, -40 C | met |
-| access_stretch | under 3.5 ns, printed only | as access | 2.08 ns | ss_cold, -40 C | met |
-| split | at least 80 mV, worst of 25 samples | 426 mV | 352 mV | sf_cold | met at every corner (352 to 546 mV over corners and samples) |
-| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | met at every corner |
-| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | met at every corner |
-| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | met |
-| read_energy | at most 2 pJ | 2.62 pJ | 2.62 pJ | tt | missed, see the design notes |
-| startup | 16 bits | 16 bits | 16 bits | every corner | met |
-| precharge_after_word_line | at least 0 ps | 736 ps at -40 C | 474 ps | ff_hot, -40 C | met |
-| early_read | 112 bits | 112 bits | 112 bits | every corner | met |
-| ready_in_cycle | at most 4.7 ns | 2.65 ns at -40 C, 2.88 ns at 105 C | 4.37 ns | ss_cold, 105 C | met |
-| word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | met |
-| word_line_pulses | 0 cycles | 0 | 0 | every corner | met |
-| model_agreement, logic, flow | | not built | | | open |
+| Row | Limit | At tt | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 512 bits | 512 bits | 512 bits | tt | macro, far column extracted | met |
+| pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | macro, far column extracted | met |
+| access | at most 5 ns | 1.25 ns at -40 C, 1.31 ns at 105 C | 2.08 ns | ss_cold, -40 C | macro, far column extracted | met |
+| access_stretch | under 3.5 ns, printed only | as access | 2.08 ns | ss_cold, -40 C | macro, far column extracted | met |
+| split | at least 80 mV, worst of 25 samples | 429 mV | 355 mV | sf_cold | row, far column extracted | met at every corner (355 to 548 mV over corners and samples) |
+| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
+| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | schematic | met at every corner |
+| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | schematic | met |
+| read_energy | at most 2 pJ | 2.62 pJ | 2.62 pJ | tt | macro, far column extracted | missed, see the design notes |
+| startup | 16 bits | 16 bits | 16 bits | every corner | macro, far column extracted | met |
+| precharge_after_word_line | at least 0 ps | 736 ps at -40 C | 474 ps | ff_hot, -40 C | macro, far column extracted | met |
+| early_read | 112 bits | 112 bits | 112 bits | every corner | macro, far column extracted | met |
+| ready_in_cycle | at most 4.7 ns | 2.65 ns at -40 C, 2.88 ns at 105 C | 4.37 ns | ss_cold, 105 C | macro, far column extracted | met |
+| word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | macro, far column extracted | met |
+| word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
+| model_agreement, logic, flow | | not built | | |  | open |
 
-The planted leakage fault (cell pull-downs at 0.25 um) and the planted layout fault (dummy-cell tie left out) are both caught. Open items are listed in signoff/pending, and the design notes hold the stage table, the energy breakdown, the crossings, the settings check and the CPU time of every bench.
+The planted leakage fault (cell pull-downs at 0.25 um) and the planted layout fault (dummy-cell tie left out) are both caught. That run took 207 CPU-minutes (29 minutes on 8 cores), over the 200 CPU-minutes that CI may spend, which is listed as ci_time in signoff/pending. Open items are listed in signoff/pending, and the design notes hold the stage table, the energy breakdown, the crossings, the settings check and the CPU time of every bench.
 
 ## Commands
 
