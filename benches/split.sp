@@ -99,7 +99,8 @@ Xsa14 bl14 blb14 set sl14 slb14 vdd 0 sense_amp
 Xout14 sl14 slb14 vdd q14 vdd 0 output_latch
 Xw14 bl14 blb14 0 column_wires
 
-* stored data: the far cell of row 15 holds 1, the rest alternate
+* stored data: the far cell of row 15 holds 1, the rest alternate. The far column is simulated
+* from its extraction, which names its nets flat (xdata/xcell0/q becomes xdata_xcell0_q).
 .ic v(xfar.xdata_xcell0_q)=0 v(xfar.xdata_xcell0_qb)={vdd}
 .ic v(xfar.xdata_xcell1_q)={vdd} v(xfar.xdata_xcell1_qb)=0
 .ic v(xfar.xdata_xcell2_q)=0 v(xfar.xdata_xcell2_qb)={vdd}

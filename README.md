@@ -27,7 +27,7 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`) of commit 8be8e32 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 485 mV on its own bench at tt, ss_cold and ff_hot).
+Every figure below comes from the CI run (`.ci/run`) of commit 8be8e32 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 484 mV on its own bench at tt, ss_cold and ff_hot, extracted, in the same CI run).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
