@@ -48,5 +48,30 @@ layout:
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
+# host port benches in Icarus
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run_logic.py
+
+# host port through the stock ORFS flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# model records over supply, temperature and mismatch at every corner, outside CI
+.PHONY: model-records
+model-records: netlists layout
+	$(PYTHON) model/records.py
+
+# datasheet plots from recorded runs, outside CI: VALUES is spec/values.csv of a whole signoff run
+# and LABEL names that run; the energy table comes from make energy-breakdown
+VALUES ?= build/signoff/unaset/spec/values.csv
+LABEL ?= local run
+.PHONY: plots
+plots: netlists
+	signoff sim signoff/unaset.toml snm --out build/plots/snm
+	$(PYTHON) doc/plots.py --values $(VALUES) --label "$(LABEL)" --snm build/plots/snm/spec/snm \
+	    --energy build/energy_breakdown/table.txt
+
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-.option method=gear klu
+* reltol=2e-3 moves the Q edges by at most 22 ps at tt and 45 ps at ss_cold against the default and
+* takes a fifth fewer iterations (design notes, Simulator settings); this bench counts bits
+.option method=gear klu reltol=2e-3
 .include benches/generated/macro_start.inc
 
 .control

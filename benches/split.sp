@@ -100,7 +100,28 @@ Xout14 sl14 slb14 vdd q14 vdd 0 output_latch
 Xw14 bl14 blb14 0 column_wires
 
 * stored data: the far cell of row 15 holds 1, the rest alternate. The far column is simulated
-* from its extraction, which names its nets flat (xdata/xcell0/q becomes xdata_xcell0_q).
+* from its extraction, which names its nets flat (xdata/xcell0/q becomes xdata_xcell0_q). A corner
+* that runs the schematic (make crossings) sets far_view_schematic = 1 for the schematic's names,
+* since ngspice stops at an .ic name that the netlist lacks.
+.param far_view_schematic=0
+.if (far_view_schematic == 1)
+.ic v(xfar.xdata.xcell0.q)=0 v(xfar.xdata.xcell0.qb)={vdd}
+.ic v(xfar.xdata.xcell1.q)={vdd} v(xfar.xdata.xcell1.qb)=0
+.ic v(xfar.xdata.xcell2.q)=0 v(xfar.xdata.xcell2.qb)={vdd}
+.ic v(xfar.xdata.xcell3.q)={vdd} v(xfar.xdata.xcell3.qb)=0
+.ic v(xfar.xdata.xcell4.q)=0 v(xfar.xdata.xcell4.qb)={vdd}
+.ic v(xfar.xdata.xcell5.q)={vdd} v(xfar.xdata.xcell5.qb)=0
+.ic v(xfar.xdata.xcell6.q)=0 v(xfar.xdata.xcell6.qb)={vdd}
+.ic v(xfar.xdata.xcell7.q)={vdd} v(xfar.xdata.xcell7.qb)=0
+.ic v(xfar.xdata.xcell8.q)=0 v(xfar.xdata.xcell8.qb)={vdd}
+.ic v(xfar.xdata.xcell9.q)={vdd} v(xfar.xdata.xcell9.qb)=0
+.ic v(xfar.xdata.xcell10.q)=0 v(xfar.xdata.xcell10.qb)={vdd}
+.ic v(xfar.xdata.xcell11.q)={vdd} v(xfar.xdata.xcell11.qb)=0
+.ic v(xfar.xdata.xcell12.q)=0 v(xfar.xdata.xcell12.qb)={vdd}
+.ic v(xfar.xdata.xcell13.q)={vdd} v(xfar.xdata.xcell13.qb)=0
+.ic v(xfar.xdata.xcell14.q)=0 v(xfar.xdata.xcell14.qb)={vdd}
+.ic v(xfar.xdata.xcell15.q)={vdd} v(xfar.xdata.xcell15.qb)=0
+.else
 .ic v(xfar.xdata_xcell0_q)=0 v(xfar.xdata_xcell0_qb)={vdd}
 .ic v(xfar.xdata_xcell1_q)={vdd} v(xfar.xdata_xcell1_qb)=0
 .ic v(xfar.xdata_xcell2_q)=0 v(xfar.xdata_xcell2_qb)={vdd}
@@ -117,6 +138,7 @@ Xw14 bl14 blb14 0 column_wires
 .ic v(xfar.xdata_xcell13_q)={vdd} v(xfar.xdata_xcell13_qb)=0
 .ic v(xfar.xdata_xcell14_q)=0 v(xfar.xdata_xcell14_qb)={vdd}
 .ic v(xfar.xdata_xcell15_q)={vdd} v(xfar.xdata_xcell15_qb)=0
+.endif
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
 .ic v(xcell1.q)={vdd} v(xcell1.qb)=0
 .ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
@@ -143,7 +165,9 @@ save v(bl) v(blb) v(set) v(fs) v(xfar.xreplica.xfast.fsetb) v(wl15) v(fslow) i(v
 * a 20 ps step moves the split by under 0.5% against 10 ps, and 10 ps did against 5 ps
 tran 20p 4n
 let fastset = v(xfar.xreplica.xfast.fsetb)
-dc vvtg 0 1 1m
+* 5 mV steps with linear interpolation give the threshold within 0.1 mV of 1 mV steps (tt) in
+* less than half the time of a sweep that solves the whole deck at each step
+dc vvtg 0 1 5m
 meas dc tailvt when i(vvtd)=-1.154e-6
 setplot tran1
 let tailvt_col = v(set)*0 + dc1.tailvt

@@ -3,9 +3,10 @@
 .include benches/macro_bench.inc
 .include spice/unaset.spice
 
-* supply ramp with CSB held high; the bench's own cells ramp with the macro
-Vdd_macro vmacro 0 PWL(0 0 200n {vdd})
-Vbench vbench 0 PWL(0 0 200n {vdd})
+* supply ramp with CSB held high; the bench's own cells ramp with the macro. 50 ns is some
+* thousand gate delays, so every node follows the supply; the first CSB fall comes 50 ns later
+Vdd_macro vmacro 0 PWL(0 0 50n {vdd})
+Vbench vbench 0 PWL(0 0 50n {vdd})
 .option method=gear klu
 
 .control

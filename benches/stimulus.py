@@ -130,6 +130,12 @@ def cell_node(row, column, node):
     return f"xcol{column}.xcell{row}.{node}"
 
 
+def model_access():
+    """Write and read of word 15 for the model bench. The model deck starts every Q at the inverse
+    of the data, so the read changes every bit."""
+    write("model", [("w", 15, 0x5555), ("r", 15)], largest_step=20)
+
+
 def main():
     pattern = [("w", word, checkerboard(word)) for word in range(16)]
     pattern += [("r", word) for word in range(16)]
@@ -144,10 +150,11 @@ def main():
     # 20 ps keeps the access within 0.4% of reltol=1e-4; 100 ps moved it by 3.4% (design notes)
     write("access", access, early={7}, largest_step=20)
 
-    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=250.0, uic=True)
+    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=100.0, uic=True)
 
     leakage()
     macro_start()
+    model_access()
 
     energy = [("w", 3, 0x1234), ("w", 12, 0x1234 ^ 0xFFFF)]
     energy += [("r", 3 if k % 2 == 0 else 12) for k in range(7)]

@@ -19,7 +19,7 @@ Replica stacks lagged the word line
    The FS stacks were gated by the set generator's regenerated word line and started 80 ps after the cells. They are now gated by the word line itself.
 
 Replica detector trips late
-   The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop (replica_split in signoff/pending). Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge now pulls the detector low once FS is back up.
+   The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop, so SET follows the word line by 308 ps at tt and 513 ps at ss_cold against the plan's 200 and 350 ps. We keep it, because the split it gives at the tail threshold is 440 to 490 mV nominal on the extracted core, inside the 400 to 600 mV that the plan aims at, and the access keeps 2.9 ns of margin at the worst corner. A faster trip would need a detector with an NMOS input referred to a bias, which the replica's tracking would then depend on. Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge now pulls the detector low once FS is back up.
 
 Word-line end
    SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself, so SET reaches the word line through five gates. With the gates on that path sized up, SET to the far end of the word line falling takes 242 to 251 ps at tt and 384 to 385 ps at ss_cold (word_line_end row in the CI run, -40 C and 105 C). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
@@ -104,10 +104,12 @@ The access bench was run three ways on the same deck, with gear and KLU througho
 
 A 100 ps largest step misses the 2% bound at ss_cold, and 50 ps was no better (1.8990 ns, +3.2%). reltol=1e-4 with 100 ps came to 1.8407 ns but took 5.9 CPU-minutes. The access bench therefore steps at 20 ps with the default reltol. The other macro benches keep 100 ps, since their figures are bit counts or an energy over whole cycles.
 
+The pattern bench counts bits, so it runs with reltol=2e-3. We checked that on one pattern run at tt and one at ss_cold, each against the same deck at the default reltol: every bit read right in all four runs, the Q edges moved by at most 22 ps at tt and 45 ps at ss_cold (19 ps later in the median at ss_cold, about 1% of the access), and the runs took 20% fewer Newton iterations and 28% fewer time points. The split bench finds the tail threshold from a DC sweep of a lone tail device, which solves the whole deck at each step. At 5 mV steps in place of 1 mV the threshold moved by 0.07 mV at tt (0.37159 against 0.37166 V) and the sweep took less than half the time. The start-up bench ramps the supply in 50 ns in place of 200 ns and starts the first cycle 50 ns after the ramp, which is still thousands of gate delays, so every node follows the supply.
+
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, through benches/crossings.toml, which includes signoff/unaset.toml and adds only the crossing corners. It is outside CI. One run gave the table below (73 CPU-minutes). The control, word-line driver and dummy cell changed while it ran, so the split rows come from the circuit before the dummy-cell tie and the leakage rows from three states of the control. The figures are kept as recorded, and the run is to be repeated on the released circuit.
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, through benches/crossings.toml, which includes signoff/unaset.toml and adds only the crossing corners. It is outside CI. The run on the circuit of this release, on 2 cores at a time, took 59 CPU-minutes and gave the table below. The split runs on the extracted far column, except the last column, which runs on the schematic core so that the kit's wire loads follow the wcs cap corner (the extracted capacitances do not).
 
 .. list-table::
    :header-rows: 1
@@ -117,38 +119,45 @@ Crossings
      - ff, 105 C, 1.08 V, typ
      - ff, 105 C, 1.08 V, wcs
      - ff, -40 C, 1.32 V, wcs
+     - tt, wire loads at wcs, schematic
    * - split, nominal
-     - 480 mV
-     - 388 mV
-     - 388 mV
-     - 508 mV
+     - 483 mV
+     - 389 mV
+     - 390 mV
+     - 510 mV
+     - 907 mV
    * - split, worst of 25 samples
-     - 402 mV
-     - 341 mV
-     - 342 mV
-     - 457 mV
+     - 404 mV
+     - 343 mV
+     - 343 mV
+     - 459 mV
+     - 724 mV
    * - offset sigma, 30 samples
      - 7.36 mV
      - 7.40 mV
      - 7.39 mV
      - 7.52 mV
+     - not run
    * - read SNM
      - 254 mV
      - 186 mV
      - 186 mV
      - 259 mV
+     - not run
    * - leakage per bit
      - 0.005 nA
      - 3.73 nA
      - 3.73 nA
      - 0.07 nA
+     - not run
    * - start-up
      - 16 bits
      - 16 bits
      - 16 bits
      - 16 bits
+     - not run
 
-Every row is met at these four crossings. The fifth case, the split with the kit's wire loads at wcs on the schematic core, failed to run: the split deck's start state names the far column's cells as its extraction does (xfar.xdata_xcell0_q), and on the schematic those nodes are xfar.xdata.xcell0.q, so ngspice stops. That case is listed in signoff/pending. The thinnest split is at ff, 105 C and 1.08 V, as the plan expects, but not for its reason: the bench's FS level when the fast-set gate falls is higher there (0.16 V) than at ss (0.07 V), not lower.
+Every row is met at every crossing. The thinnest split is at ff, 105 C and 1.08 V, as the plan expects, but not for its reason: the FS level when the fast-set gate falls is higher there (0.17 V) than at ss (0.07 V), not lower. The schematic core with wcs wire loads gives far more split (907 mV nominal) because its estimated FS wire load is heavier than the drawn line's, so FS falls only 1.2 times as fast as the bitline there against 1.5 to 1.7 on the extracted column. That case runs with the split deck's parameter far_view_schematic = 1, which picks the schematic's names for the far column's start state.
 
 Read energy breakdown
 ---------------------
@@ -238,7 +247,71 @@ The stages of a read of word 15 at 17 ns, from the access bench's waveforms with
      - 2.12 to 2.14 ns
      - 1.47 ns
 
-The rails are released from the cycle latch node, two gates ahead of CYC, so the first two stages are best read together: 323 ps at tt and 498 ps at ss_cold against 220 and 400 ps. CSB to CYC is five gates (the CSB buffer, the start gate with three devices in series, the two NAND gates of the cycle latch and the CYC buffer), and CYC loads five latches, their wire and a dozen control gates. It is 2.5 times its next-cut figure at tt and stays open. The word line rises four gates after the rails and then charges about 30 fF through the driver. SET follows the word line by 308 ps at tt, because the detector needs about 0.6 V of droop on FS, and the SET to Q stage includes the output latch, whose pull-ups were halved to save energy. Both stay within 1.6 times their figures, and the access is 2.1 ns at the worst corner against the 5 ns limit. The stage_budget entry in signoff/pending keeps this open.
+The rails are released from the cycle latch node, two gates ahead of CYC, so the first two stages are best read together: 323 ps at tt and 498 ps at ss_cold against 220 and 400 ps. CSB to CYC is five gates (the CSB buffer, the start gate with three devices in series, the two NAND gates of the cycle latch and the CYC buffer), and CYC loads five latches, their wire and a dozen control gates. It is 2.5 times its next-cut figure at tt. The word line rises four gates after the rails and then charges about 30 fF through the driver. SET follows the word line by 308 ps at tt, because the detector needs about 0.6 V of droop on FS, and the SET to Q stage includes the output latch, whose pull-ups were halved to save energy. Both stay within 1.6 times their figures, and the access is 2.1 ns at the worst corner against the 5 ns limit. We leave CSB to CYC above 1.5 times its figure. Its start gate has three devices in series because it holds a CSB fall that comes before READY until READY rises, and the cycle latch must stay a latch so that one fall starts exactly one cycle. A shorter start would lose the early request again (see Early request lost, then repeated), and with 2.9 ns of access margin at the worst corner we did not trade that away.
+
+Model
+-----
+
+The Python model (model/unaset_model.py) predicts the split at SET, the sense margin and the access from parameters that the model bench (model/bench.py) fits from block runs at the same corner. The falling bitline drops by (C_FS/C_BL)(dV_FS/k) plus I_cell t_det/C_BL, where k is the stack current over the cell current, dV_FS the FS droop when the detector output crosses half the supply, and t_det the delay from there to SET at the tail threshold. The split is that drop less what the partner bitline follows through their extracted coupling (31% at tt). The margin is the split less 6 offset sigmas, about 1e-9 a side for one amplifier and 2e-8 for the 16 of a macro. The access is the sum of the five stages of the stage table, from a front-end deck (latches, control, decoder and word line) and a read-column deck (the accessed row, far column, replica, 16 sense amplifiers and output latches with their Q loads). The cell current and its spread come from DC runs of 32 cells, the offset from 16 sense amplifiers bisected to 0.25 mV, both under the kit's mismatch models, which the bench selects in its own decks because a command bench's header has none.
+
+The bench's run at tt (``signoff sim``, extracted far column, 3.0 CPU-minutes) gave an access of 1.249 ns from the model against 1.269 ns for the whole macro, an error of 1.6% against the limit of 10%. The model's split of 463 mV is 9% under the read-column block's 510 mV, and its word line to SET of 251 ps is 8% under the block's 272 ps, because the linear FS fall leaves out the word line's own rise. Nothing was tuned to close that gap. Its offset sigma from 16 samples is 8.95 mV, against 7.49 mV from the offset bench's 30.
+
+``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. In its first run the offset search failed at four points of tt and ss_cold, because it asked for a full decision of every amplifier at each halving and not only at the two ends of the range, as the offset bench does. With that fixed, tt and ss_cold were rerun and every point gave a fit. The ff_hot, sf_cold and fs_hot figures below come from the first run, whose points there all fitted. The figures are the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Own point, access
+     - Own point, 6-sigma margin
+     - Slowest access, 1.0 to 1.4 V, -40 to 105 C
+     - Least margin, same range
+     - 1,000 draws: least split
+     - Draws without margin
+   * - tt
+     - 1.249 ns
+     - 409 mV
+     - 2.028 ns (1.0 V, -40 C)
+     - 340 mV (1.0 V, 105 C)
+     - 392 mV
+     - 0
+   * - ss_cold
+     - 2.069 ns
+     - 432 mV
+     - 2.697 ns (1.0 V, -40 C)
+     - 374 mV (1.0 V, 105 C)
+     - 374 mV
+     - 0
+   * - ff_hot
+     - 0.886 ns
+     - 337 mV
+     - 1.524 ns (1.0 V, -40 C)
+     - 302 mV (1.0 V, 105 C)
+     - 345 mV
+     - 0
+   * - sf_cold
+     - 1.603 ns
+     - 365 mV
+     - 2.024 ns (1.0 V, -40 C)
+     - 302 mV (1.0 V, 105 C)
+     - 328 mV
+     - 0
+   * - fs_hot
+     - 1.617 ns
+     - 394 mV
+     - 2.043 ns (1.0 V, -40 C)
+     - 382 mV (1.0 V, 105 C)
+     - 373 mV
+     - 0
+
+No point misses the 5 ns access or the 80 mV split, and every margin is positive. The grid is the four corners of the supply and temperature range, not a finer sweep.
+
+Host port
+---------
+
+The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a request and drops CSB from a falling-edge toggle half a period later. CSB rises again on the next rising edge, and rdata takes Q on that edge. At 80 MHz (12.5 ns) the macro therefore gets about 6 ns of setup and of hold against its 0.3 and 0.6 ns, and Q has 6.25 ns less the CSB launch to arrive. CSB is the XNOR of the falling-edge toggle and a rising-edge flop that follows it, so only one input moves at a time and it cannot glitch. The Icarus testbench (tb/logic_tb.sv) runs the port against the SystemVerilog model of the macro (rtl/unaset_macro.sv), which checks the macro's setup, hold, pulse-width and cycle rules and turns a violation into X. In ``signoff sim signoff/unaset.toml logic`` it printed 0 failures over 4991 cycles with 1787 reads checked, and the reset test 0 unknown outputs. The planted fault, which starts the cycle on the rising edge, gives 2269 failures. A reset while CSB is low cuts the macro cycle short, so rst_n must be asserted only while the port is idle, and the benches never do otherwise.
+
+``python3 flow/run_flow.py`` (the flow bench) takes the port through the stock OpenROAD flow on ihp-sg13g2 and times the routed, extracted layout at the slow and fast corners, each in its own OpenROAD session, with a 5% derate and propagated clocks. CSB is a generated clock on the csb output, A, D and WEB are constrained against its fall, and Q arrives 5 ns after it. In ``signoff sim signoff/unaset.toml flow`` the worst setup slack was 0.046 ns at the slow corner, on Q into rdata, and the worst hold slack 0.125 ns at the fast corner, with no route or antenna violation (54 s, 67 CPU-seconds on 8 cores). The setup margin is thin because the CSB launch (clock tree, falling-edge flop, XNOR and output buffer) takes about 1.1 ns of the 1.25 ns that the half period leaves after the 5 ns access. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
 
 Bench run time
 --------------

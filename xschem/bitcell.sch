@@ -23,7 +23,7 @@ T {L: sg13_lv nmos leaks more when longer (reverse short-channel effect).} -1000
 T {At ff_hot, W=0.2u: 0.87 nA at L=0.13u, 2.3 nA at 0.18u, 7.8 nA at 0.35u} -1000 81 0 0 0.18 0.18 {}
 T {(ioff bench). So every nmos in the cell is at L=0.13u.} -1000 99 0 0 0.18 0.18 {}
 T {W: the widest that keeps PD:AX >= 1.5 and the cell in its 6 nA budget.} -1000 117 0 0 0.18 0.18 {}
-T {It leaks 1.07 nA at ff_hot. Read current: 77 uA at tt, 42 uA at ss_cold.} -1000 135 0 0 0.18 0.18 {}
+T {It leaks 1.07 nA at ff_hot. Read current: 72 uA at tt over the bitline swing (model bench).} -1000 135 0 0 0.18 0.18 {}
 T {W=0.15u would leak more (1.1 nA, narrow-width effect) for 30% less current.} -1000 153 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -180 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -210 0 1 {name=l5 lab=VDD}
@@ -32,7 +32,7 @@ C {lab_pin.sym} -280 -150 0 1 {name=l7 lab=Q}
 C {lab_pin.sym} -280 -180 0 1 {name=l8 lab=VDD}
 T {M3 pull-up, W=0.15u L=0.13u.} -380 -360 0 0 0.18 0.18 {}
 T {W: minimum. 48 uA on current at tt (ioff bench), weaker than the access} -380 -342 0 0 0.18 0.18 {}
-T {device (117 uA), so a write flips the cell in 40 ps at sf_cold.} -380 -324 0 0 0.18 0.18 {}
+T {device (117 uA), so the access device wins in a write.} -380 -324 0 0 0.18 0.18 {}
 T {L: 0.13u keeps read SNM up at ff_hot and fs_hot. A trial at L=0.25u} -380 -306 0 0 0.18 0.18 {}
 T {cut ff_hot SNM from 195 to 143 mV. The cost is 0.8 nA more leakage.} -380 -288 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 180 0 0 {name=M2 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -42,7 +42,7 @@ C {lab_pin.sym} -280 210 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -280 180 0 1 {name=l12 lab=VSS}
 T {M2 pull-down, W=0.50u L=0.13u.} -380 240 0 0 0.18 0.18 {}
 T {W: PD:AX = 1.67 in W, 1.64 in on current (191 against 117 uA at tt, ioff bench).} -380 258 0 0 0.18 0.18 {}
-T {It holds the read-disturbed low node at 0.13 V at tt, 0.19 V at ff_hot.} -380 276 0 0 0.18 0.18 {}
+T {It holds the read-disturbed low node down, which sets the read SNM.} -380 276 0 0 0.18 0.18 {}
 T {L: 0.13u for least leakage, as M1.} -380 294 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -180 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -210 0 1 {name=l13 lab=VDD}

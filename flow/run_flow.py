@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Stock ORFS flow of the host port, with its slack and route figures."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+CORNERS = ("slow", "fast")
+RESULTS = "results/ihp-sg13g2/unaset_port/base"
+REPORTS = "reports/ihp-sg13g2/unaset_port/base"
+LOGS = "logs/ihp-sg13g2/unaset_port/base"
+
+# CSB is a clock output, so it is the one endpoint without a check
+CLOCK_OUTPUTS = {"csb"}
+
+
+class FlowError(Exception):
+    pass
+
+
+# Report parsing
+
+def parse_timing(text, corner):
+    """Worst setup and hold slack (ns) from one corner's timing report."""
+    if f"flow timing corner {corner}\n" not in text:
+        raise FlowError(f"timing report is not for corner {corner}")
+
+    warnings = re.findall(r"^Warning: There (?:is|are) (\d+) (.+?)\.\n((?:  \S.*\n)*)", text, re.M)
+    for count, what, names in warnings:
+        names = set(names.split())
+        if what.startswith("unconstrained endpoint") and names <= CLOCK_OUTPUTS and len(names) == int(count):
+            continue
+        raise FlowError(f"corner {corner}: {count} {what} ({' '.join(sorted(names)) or 'unnamed'})")
+    if re.search(r"^(Error|\[ERROR)", text, re.M):
+        raise FlowError(f"corner {corner}: the timing run reported an error")
+
+    slack = {}
+    for kind in ("max", "min"):
+        found = re.findall(rf"^worst slack {kind} (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"corner {corner}: expected one 'worst slack {kind}' line, found {len(found)}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise FlowError(f"corner {corner}: worst slack {kind} is '{found[0]}'") from None
+        if not math.isfinite(value):
+            raise FlowError(f"corner {corner}: no {kind} path was timed")
+        if not re.search(rf"^Path Type: {kind}$", text, re.M):
+            raise FlowError(f"corner {corner}: no {kind} path in the report")
+        slack[kind] = value
+    return slack["max"], slack["min"]
+
+
+def worst_slack(reports):
+    """Worst setup and hold slack over the corners, from {corner: report text}."""
+    missing = [corner for corner in CORNERS if corner not in reports]
+    if missing:
+        raise FlowError(f"no timing report for {', '.join(missing)}")
+    slacks = [parse_timing(reports[corner], corner) for corner in CORNERS]
+    return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
+
+
+def parse_route(drc_report, route_log):
+    """Detailed-route violations left in the routed layout, antenna violations included."""
+    count = 0
+    for line in drc_report.splitlines():
+        if line.startswith("violation type: "):
+            count += 1
+        elif not (line.startswith("\tsrcs: ") or line.startswith("\tbbox = ") or line.strip() == ""):
+            raise FlowError(f"unexpected line in the DRC report: {line!r}")
+
+    logged = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", route_log)
+    if not logged:
+        raise FlowError("the route log gives no violation count")
+    if int(logged[-1]) != count:
+        raise FlowError(f"the DRC report lists {count} violations and the route log {logged[-1]}")
+
+    antennas = re.findall(r"\[INFO GRT-0012\] Found (\d+) antenna violations\.", route_log)
+    if not antennas:
+        raise FlowError("the route log gives no antenna check")
+    return count + int(antennas[-1])
+
+
+# Flow and timing runs
+
+def run(command, log, cwd, env):
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"{command[0]} failed with exit code {result.returncode}, see {log}")
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text()
+
+
+def flow(work, rtl):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+    if not rtl.is_file():
+        raise FlowError(f"missing {rtl}")
+
+    # The flow's make reuses whatever it finds, so every run starts empty
+    if work == ROOT or work in ROOT.parents or (work / ".git").exists():
+        raise FlowError(f"{work} can't be a run folder, because it is emptied first")
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    # OpenMP threads spin while they wait, which made global placement of this
+    # small block cost a hundred times its work on a shared machine
+    env = dict(os.environ, OMP_WAIT_POLICY="passive", TMPDIR="/tmp")
+    make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+            f"WORK_HOME={work}", f"VERILOG_FILES={rtl}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
+    run(make, work / "flow.log", work, env)
+
+    run(make + [f"print-{corner.upper()}_LIB_FILES" for corner in CORNERS], work / "libraries.log", work, env)
+    libraries = dict(re.findall(r"^(\w+)_LIB_FILES: (.*)$", read(work / "libraries.log"), re.M))
+
+    reports = {}
+    for corner in CORNERS:
+        if not libraries.get(corner.upper(), "").strip():
+            raise FlowError(f"the flow names no Liberty for corner {corner}")
+        corner_env = dict(env, FLOW_CORNER=corner, FLOW_LIBERTY=libraries[corner.upper()],
+                          FLOW_ODB=str(work / RESULTS / "6_final.odb"),
+                          FLOW_SPEF=str(work / RESULTS / "6_final.spef"),
+                          FLOW_SDC=str(FLOW / "constraint.sdc"))
+        for name in ("FLOW_ODB", "FLOW_SPEF"):
+            if not Path(corner_env[name]).is_file():
+                raise FlowError(f"missing {corner_env[name]}")
+        report = work / f"timing_{corner}.rpt"
+        run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")], report, work, corner_env)
+        reports[corner] = read(report)
+
+    setup, hold = worst_slack(reports)
+    violations = parse_route(read(work / REPORTS / "5_route_drc.rpt"), read(work / LOGS / "5_2_route.log"))
+    return setup, hold, violations
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    default_work = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if "SIGNOFF_DIR" in os.environ else ROOT / "build/flow"
+    parser.add_argument("--work", type=Path, default=default_work, help="run folder (emptied first)")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl/unaset_port.sv")
+    args = parser.parse_args()
+
+    start = time.monotonic()
+    try:
+        setup, hold, violations = flow(args.work.resolve(), args.rtl.resolve())
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"flow run took {usage.ru_utime + usage.ru_stime:.0f} CPU-s and {time.monotonic() - start:.0f} s of wall time")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+# Routed host port at one corner, for flow/run_flow.py
+
+set corner $::env(FLOW_CORNER)
+define_corners $corner
+foreach library $::env(FLOW_LIBERTY) {
+  read_liberty -corner $corner $library
+}
+read_db $::env(FLOW_ODB)
+read_sdc $::env(FLOW_SDC)
+# The platform's extraction rules hold a single RC corner, so the slow and fast
+# corners read the same SPEF.
+read_spef $::env(FLOW_SPEF)
+set_propagated_clock [all_clocks]
+
+# Every port but the clocks must be timed
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+
+puts "flow timing corner $corner"
+report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 4
+report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 4
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4

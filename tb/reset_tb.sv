@@ -1,0 +1,78 @@
+`timescale 1ns / 1ps
+
+// Port outputs through reset, release and the first cycles, with unknown inputs while in reset
+module reset_tb;
+
+    localparam real PERIOD = 12.5;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        req;
+    logic        we;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic [15:0] rdata;
+    logic        rvalid;
+    logic        csb;
+    logic        web;
+    logic [3:0]  a;
+    logic [15:0] d;
+    logic [15:0] q;
+
+    unaset_port port (
+        .clk(clk), .rst_n(rst_n), .req(req), .we(we), .addr(addr), .wdata(wdata),
+        .rdata(rdata), .rvalid(rvalid), .csb(csb), .web(web), .a(a), .d(d), .q(q)
+    );
+
+    unaset macro (.CSB(csb), .WEB(web), .A(a), .D(d), .Q(q));
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // Outputs seen unknown, looked at on every change once reset is asserted
+    logic [5:0] unknown = '0;
+    logic       sampling = 1'b0;
+    integer     samples = 0;
+
+    always @(rdata or rvalid or csb or web or a or d or sampling) if (sampling) begin
+        samples += 1;
+        unknown |= {$isunknown(rdata), $isunknown(rvalid), $isunknown(csb),
+                    $isunknown(web), $isunknown(a), $isunknown(d)};
+    end
+
+    task automatic operate(input logic request, input logic write, input logic [3:0] address,
+                           input logic [15:0] data);
+        @(negedge clk);
+        req   = request;
+        we    = write;
+        addr  = address;
+        wdata = data;
+    endtask
+
+    // Reset is asserted a little after time zero, so that every flop sees its edge
+    initial begin
+        #0.1 rst_n = 1'b0;
+        #0.4 sampling = 1'b1;
+
+        repeat (4) @(negedge clk);
+        operate(1'b0, 1'b0, 4'd0, 16'h0000);
+        #3 rst_n = 1'b1;
+
+        repeat (6) operate(1'b0, 1'b0, 4'd0, 16'h0000);
+        operate(1'b1, 1'b1, 4'd5, 16'h1234);
+        operate(1'b1, 1'b0, 4'd5, 16'h0000);
+        repeat (6) operate(1'b0, 1'b0, 4'd0, 16'h0000);
+
+        // Second reset, asserted while idle
+        @(posedge clk);
+        #2 rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        #3 rst_n = 1'b1;
+        repeat (6) operate(1'b0, 1'b0, 4'd0, 16'h0000);
+
+        $display("reset bench: %0d output changes, unknown outputs %b (rdata rvalid csb web a d)",
+                 samples, unknown);
+        $display("logic.reset_unknowns = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule

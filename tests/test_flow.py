@@ -1,0 +1,117 @@
+"""Report parsing of flow/run_flow.py."""
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow"
+_spec = importlib.util.spec_from_file_location("run_flow", ROOT / "flow" / "run_flow.py")
+run_flow = importlib.util.module_from_spec(_spec)
+_writes = sys.dont_write_bytecode
+sys.dont_write_bytecode = True  # leave no __pycache__ beside the flow
+try:
+    _spec.loader.exec_module(run_flow)
+finally:
+    sys.dont_write_bytecode = _writes
+
+FlowError = run_flow.FlowError
+
+
+def reports(name):
+    return {corner: (CASES / f"timing_{name}_{corner}.rpt").read_text() for corner in ("slow", "fast")}
+
+
+# Known answers
+
+def test_single_corner_figures():
+    assert run_flow.parse_timing(reports("first")["slow"], "slow") == (-0.1234, 0.5432)
+    assert run_flow.parse_timing(reports("first")["fast"], "fast") == (0.6876, 0.1111)
+
+
+def test_setup_from_slow_and_hold_from_fast():
+    assert run_flow.worst_slack(reports("first")) == (-0.1234, 0.1111)
+
+
+def test_setup_from_fast_and_hold_from_slow():
+    assert run_flow.worst_slack(reports("second")) == (0.2654, -0.0321)
+
+
+def test_route_violations_and_antennas_add():
+    log = (CASES / "route_two.log").read_text()
+    assert run_flow.parse_route((CASES / "route_drc_two.rpt").read_text(), log) == 3
+
+
+def test_clean_route():
+    log = (CASES / "route_clean.log").read_text()
+    assert run_flow.parse_route((CASES / "route_drc_clean.rpt").read_text(), log) == 0
+
+
+# Missing or garbled reports
+
+def test_missing_corner_fails():
+    with pytest.raises(FlowError):
+        run_flow.worst_slack({"slow": reports("first")["slow"]})
+
+
+def test_report_of_other_corner_fails():
+    both = reports("first")
+    with pytest.raises(FlowError):
+        run_flow.worst_slack({"slow": both["slow"], "fast": both["slow"]})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max -0.1234\n", ""),
+    ("worst slack min 0.5432\n", ""),
+    ("worst slack max -0.1234", "worst slack max -0.12.34"),
+    ("worst slack min 0.5432", "worst slack min INF"),
+    ("worst slack max -0.1234\n", "worst slack max -0.1234\nworst slack max 0.9000\n"),
+    ("Path Type: min", "Path Type: mid"),
+    ("  csb\n", "  csb\n  d[3]\n"),
+    ("Warning: There is 1 unconstrained endpoint.\n  csb\n",
+     "Warning: There is 1 input port missing set_input_delay.\n  q[2]\n"),
+    ("flow timing corner slow\n", "Error: read_spef failed\nflow timing corner slow\n"),
+])
+def test_garbled_timing_fails(old, new):
+    text = reports("first")["slow"]
+    assert old in text
+    with pytest.raises(FlowError):
+        run_flow.parse_timing(text.replace(old, new, 1), "slow")
+
+
+def test_empty_timing_report_fails():
+    with pytest.raises(FlowError):
+        run_flow.parse_timing("", "slow")
+
+
+def test_drc_report_disagreeing_with_log_fails():
+    with pytest.raises(FlowError):
+        run_flow.parse_route((CASES / "route_drc_two.rpt").read_text(), (CASES / "route_clean.log").read_text())
+
+
+def test_garbled_drc_report_fails():
+    text = (CASES / "route_drc_two.rpt").read_text().replace("violation type: Short", "violation: Short")
+    with pytest.raises(FlowError):
+        run_flow.parse_route(text, (CASES / "route_two.log").read_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[INFO GRT-0012] Found 1 antenna violations.\n", ""),
+    ("[INFO DRT-0199]", "[INFO DRT-0198]"),
+])
+def test_route_log_without_count_fails(old, new):
+    log = (CASES / "route_two.log").read_text()
+    assert old in log
+    with pytest.raises(FlowError):
+        run_flow.parse_route((CASES / "route_drc_two.rpt").read_text(), log.replace(old, new))
+
+
+def test_missing_rtl_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--work", str(tmp_path / "work"),
+                             "--rtl", str(tmp_path / "absent.sv")], capture_output=True, text=True,
+                            env=dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow")))
+    assert result.returncode != 0
+    assert " = " not in result.stdout

@@ -1,0 +1,80 @@
+# Tests of tb/run_logic.py, the runner of the host port's benches
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import run_logic  # noqa: E402
+
+GOOD = """\
+logic bench: 4991 cycles, 3521 requests, 1787 reads checked, 0 mismatches, 0 macro violations
+logic.failures = 0
+tb/logic_tb.sv:212: $finish called at 62387500 (1ps)
+"""
+
+FAILING = """\
+unaset: setup violated at 6.250 ns
+logic bench: rdata aaaa, expected 5555 at 1001.000 ns
+logic bench: 4991 cycles, 3521 requests, 1787 reads checked, 1 mismatches, 1 macro violations
+logic.failures = 2
+tb/logic_tb.sv:212: $finish called at 62387500 (1ps)
+"""
+
+
+def test_known_good_output():
+    assert run_logic.parse(GOOD, "logic.failures") == 0
+
+
+def test_failures_are_counted_not_hidden():
+    assert run_logic.parse(FAILING, "logic.failures") == 2
+
+
+def test_reset_figure():
+    text = "reset bench: 699 samples, unknown outputs 000100 (rdata rvalid csb web a d)\nlogic.reset_unknowns = 1\n"
+    assert run_logic.parse(text, "logic.reset_unknowns") == 1
+
+
+@pytest.mark.parametrize("line", [
+    "logic.failures = ",
+    "logic.failures = x",
+    "logic.failures = 3x",
+    "logic.failures = -1",
+    "logic.failures=0",
+    "logic.failures = 1.5",
+])
+def test_garbled_line_fails(line):
+    text = GOOD.replace("logic.failures = 0", line)
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse(text, "logic.failures")
+
+
+def test_missing_line_fails():
+    text = GOOD.replace("logic.failures = 0\n", "")
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse(text, "logic.failures")
+
+
+def test_repeated_line_fails():
+    text = GOOD + "logic.failures = 0\n"
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse(text, "logic.failures")
+
+
+def test_other_figure_fails():
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse(GOOD, "logic.reset_unknowns")
+
+
+def test_failed_command_fails(tmp_path):
+    with pytest.raises(run_logic.BenchError):
+        run_logic.run([sys.executable, "-c", "print('logic.failures = 0'); raise SystemExit(3)"],
+                      tmp_path / "run.log")
+
+
+def test_missing_bench_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(run_logic, "BENCHES", [("nothing_tb", "tb/nothing_tb.sv", "logic.failures")])
+    assert run_logic.main() != 0
+    assert capsys.readouterr().out == ""
