@@ -64,14 +64,15 @@ model-records: netlists layout
 	$(PYTHON) model/records.py
 
 # datasheet plots from recorded runs, outside CI: VALUES is spec/values.csv of a whole signoff run
-# and LABEL names that run; the energy table comes from make energy-breakdown
+# and LABEL names that run; the energy table and the model records come from make energy-breakdown
+# and make model-records
 VALUES ?= build/signoff/unaset/spec/values.csv
 LABEL ?= local run
 .PHONY: plots
 plots: netlists
 	signoff sim signoff/unaset.toml snm --out build/plots/snm
 	$(PYTHON) doc/plots.py --values $(VALUES) --label "$(LABEL)" --snm build/plots/snm/spec/snm \
-	    --energy build/energy_breakdown/table.txt
+	    --energy build/energy_breakdown/table.txt --records $(sort $(wildcard build/model_records/records*.md))
 
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ Early request lost, then repeated
    The request latch was first cleared while CYC and READY were both high. At ss_cold and 105 C READY falls 1.6 ns into a cycle, so a CSB fall 1.1 ns after the last one was cleared with the running cycle and never started its own. A clear window of CYC and CYC delayed through three inverters then raced the latch: at tt and ff_hot the window closed before the request had flipped, and every cycle started a second one at READY (pattern 32 of 512 bits at ff_hot in a whole run). Clearing until ARM rose again ate an early request at ff_hot, where CSB falls while CYC is still high. The request is now cleared from the start of a cycle until a TAKEN flag sees it low, and TAKEN holds until CYC falls, so the clear ends by itself and a later CSB fall in the same cycle is kept (access bench at ff_hot: 112 bits, no extra word-line pulse).
 
 Operating point at ss_cold
-   After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them.
+   After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them. The pattern bench's operating point at ss_cold still converges only through ngspice's transient fallback after gmin stepping fails, which signoff notes in every run. The start state fixes the control's latches and every cell there, and the pattern reads all 512 bits right at ss_cold.
 
 Net names differ only in case
    The request latch's inner node n3 shorted to the cycle latch node N3, because SPICE names are not case-sensitive, and every cycle ended as soon as it started. Internal nodes of the control now have distinct names, and MPCWb and MPCWB failed the same way as devices.
@@ -162,7 +162,7 @@ Every row is met at every crossing. The thinnest split is at ff, 105 C and 1.08 
 Read energy breakdown
 ---------------------
 
-``make energy-breakdown`` on the final circuit, schematic core with estimated wire loads, tt, five reads of 10 ns alternating between two words that differ in every bit. Each group's figure includes the lines that its drivers charge (control holds CYC, PREB, RELB, WLEN and the rest, the output latches hold Q and its load). The groups add up to 2.46 pJ. The energy bench with the extracted far column gives 2.62 pJ, so the drawn column and its real wiring add about 0.15 pJ.
+``make energy-breakdown`` on the circuit of commit 94e90e7, schematic core with estimated wire loads, tt, five reads of 10 ns alternating between two words that differ in every bit (179 CPU-seconds). Each group's figure includes the lines that its drivers charge (control holds CYC, PREB, RELB, WLEN and the rest, the output latches hold Q and its load). The groups add up to 2.47 pJ. The energy bench with the extracted far column gives 2.62 pJ, so the drawn column and its real wiring add about 0.15 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +171,10 @@ Read energy breakdown
      - pJ a read
      - Share
    * - Control
-     - 0.656
+     - 0.659
      - 27%
    * - Precharge (bitline and sense-node restore)
-     - 0.630
+     - 0.629
      - 26%
    * - Output latches and Q
      - 0.388
@@ -183,10 +183,10 @@ Read energy breakdown
      - 0.310
      - 13%
    * - Sense amplifiers
-     - 0.170
+     - 0.171
      - 7%
    * - Predecoders
-     - 0.102
+     - 0.103
      - 4%
    * - Input latches of A and WEB
      - 0.101
@@ -316,7 +316,7 @@ The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a
 Bench run time
 --------------
 
-CPU time of each bench in the CI run of commit 8be8e32 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 207 CPU-minutes by ``time`` (29 minutes of wall time), over the 200 CPU-minutes that CI may spend. The access bench steps at 20 ps since the settings check, which costs about a third more a run, and the macro benches now simulate the extracted far column.
+CPU time of each bench in the CI run (``.ci/run``) of commit 94e90e7 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 163 CPU-minutes by ``time`` (9,721 s user and 59 s system, 23 minutes of wall time), within the 200 CPU-minutes that CI may spend.
 
 .. list-table::
    :header-rows: 1
@@ -327,35 +327,43 @@ CPU time of each bench in the CI run of commit 8be8e32 in a clean clone on 8 cor
      - Longest run
    * - pattern
      - 5
-     - 79.1
-     - 18.8
+     - 63.6
+     - 17.4
    * - access
      - 10
-     - 48.7
-     - 7.7
+     - 46.1
+     - 7.1
    * - split
      - 125
-     - 47.6
-     - 0.6
-   * - startup
-     - 5
-     - 13.1
-     - 2.7
+     - 23.7
+     - 0.4
    * - offset
      - 150
-     - 10.1
+     - 10.4
      - 0.1
+   * - startup
+     - 5
+     - 7.2
+     - 1.5
+   * - model
+     - 1
+     - 3.0
+     - 3.0
    * - energy
      - 1
-     - 3.4
-     - 3.4
-   * - leakage (and its planted fault)
+     - 3.0
+     - 3.0
+   * - leakage
      - 1
-     - 1.9
-     - 1.9
-   * - snm
-     - 5
+     - 1.8
+     - 1.8
+   * - flow
+     - 1
+     - 0.9
+     - 0.9
+   * - snm, logic
+     - 5 and 1
      - under 0.1
      - under 0.1
 
-The CI run of the commit before (e133328) took 203.8 CPU-minutes. Between the two, the split bench went from a 10 ps to a 20 ps step. At tt, ss_cold and ff_hot that moves the nominal split by 0.5% at most (483.6 to 485.9 mV at tt) and cut a single run from 21.3 to 18.5 CPU-seconds, but the split's spans in CI fell only from 50.5 to 47.6 CPU-minutes and the whole run came out 3 CPU-minutes higher, so the run-to-run spread of a loaded machine is as large as the saving. The budget is still missed (ci_time in signoff/pending). The next candidates are a shorter start-up ramp and fewer pattern cycles per run at the corners other than tt. A 200 ps largest step on the pattern bench saved only 8% at tt in an earlier trial and is left out, because the input latches close with about 130 ps of margin to the hold time at ss_cold.
+The planted faults took 104 s of wall time. The CI run of 8be8e32 had taken 207 CPU-minutes. Since then the pattern bench runs at reltol=2e-3 (79.1 to 63.6 CPU-minutes), the split bench's threshold sweep steps at 5 mV (47.6 to 23.7) and the start-up ramp is 50 ns (13.1 to 7.2), while the model, logic and flow benches were added (Simulator settings).

@@ -131,7 +131,53 @@ def energy_plot(path, png):
     axes.barh([name for name, _ in groups], [value for _, value in groups], color="tab:green")
     axes.set_xlabel("energy a read (pJ)")
     axes.tick_params(axis="y", labelsize=8)
-    axes.set_title(f"Read energy by block group, tt, schematic core ({sum(v for _, v in groups):.2f} pJ)", fontsize=10)
+    axes.set_title(f"Read energy by block group, tt, schematic core, make energy-breakdown ({sum(v for _, v in groups):.2f} pJ)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
+def read_records(paths):
+    """Model records {(corner, vdd, temp): (access_ns, margin_mv)} from the tables of make model-records.
+
+    A later file replaces the points of an earlier one."""
+    points = {}
+    for path in paths:
+        try:
+            lines = Path(path).read_text().splitlines()
+        except OSError as error:
+            raise PlotError(f"cannot read {path}: {error}") from error
+        for line in lines:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) < 7 or cells[0] not in CORNERS:
+                continue
+            try:
+                key = (cells[0], float(cells[1]), float(cells[2]))
+                points[key] = (float(cells[3]), float(cells[6]))
+            except ValueError:
+                continue
+    missing = [corner for corner in CORNERS if not any(key[0] == corner for key in points)]
+    if missing:
+        raise PlotError(f"no model records at {', '.join(missing)}")
+    return points
+
+
+def model_access_plot(points, png):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange")):
+        for temperature, style in ((-40, "-"), (105, "--")):
+            curve = sorted((vdd, values[0]) for (name, vdd, temp), values in points.items()
+                           if name == corner and temp == temperature)
+            if len(curve) >= 2:
+                axes.plot([v for v, _ in curve], [a for _, a in curve], style, color=color, marker="o",
+                          label=f"{corner}, {temperature} C")
+    axes.axhline(5.0, color="black", linestyle=":", linewidth=1)
+    axes.axvspan(1.08, 1.32, color="grey", alpha=0.12)
+    axes.set_xlabel("VDD (V), specified range shaded")
+    axes.set_ylabel("access (ns)")
+    axes.set_ylim(0, 5.5)
+    axes.legend(fontsize=6, ncol=2)
+    axes.set_title("Read access over supply and temperature (model, make model-records)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=100)
     plt.close(figure)
@@ -143,6 +189,7 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run that made the values, for the titles")
     parser.add_argument("--snm", required=True, help="spec/snm folder of a signoff run of the snm bench")
     parser.add_argument("--energy", required=True, help="table.txt of make energy-breakdown")
+    parser.add_argument("--records", required=True, nargs="+", help="tables of make model-records, later ones first in force")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
@@ -150,6 +197,7 @@ def main(argv=None):
         access_plot(values, args.label, OUT / "access.png")
         butterfly_plot(args.snm, "fs_hot", OUT / "butterfly.png")
         energy_plot(args.energy, OUT / "energy.png")
+        model_access_plot(read_records(args.records), OUT / "access_model.png")
     except (PlotError, snm.CurveError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

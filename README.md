@@ -27,7 +27,7 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`) of commit 8be8e32 in a clean clone: one whole `signoff run signoff/unaset.toml` of the schematic macro, in which the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict is SIGNOFF OPEN, so the macro is not signed off. The drawn core passes `signoff run signoff/far_column.toml` (zero DRC errors, LVS match, split 445 to 484 mV on its own bench at tt, ss_cold and ff_hot, extracted, in the same CI run).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every specification row, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 94e90e7 in a clean clone: one whole `signoff run` of each configuration. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split row met at tt, ss_cold and ff_hot, extracted).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -41,22 +41,33 @@ Every figure below comes from the CI run (`.ci/run`) of commit 8be8e32 in a clea
 | leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | schematic | met |
 | read_energy | at most 2 pJ | 2.62 pJ | 2.62 pJ | tt | macro, far column extracted | missed, see the design notes |
 | startup | 16 bits | 16 bits | 16 bits | every corner | macro, far column extracted | met |
+| model_agreement | at most 10% | 1.6% | 1.6% | tt | model against the macro, far column extracted | met |
+| logic_bench | 0 failures | 0 | 0 | RTL | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | 0 | RTL | Icarus | met |
+| flow_setup | at least 0 ns | | 0.046 ns | slow corner | routed host port | met |
+| flow_hold | at least 0 ns | | 0.125 ns | fast corner | routed host port | met |
+| flow_violations | 0 | | 0 | | routed host port | met |
 | precharge_after_word_line | at least 0 ps | 736 ps at -40 C | 474 ps | ff_hot, -40 C | macro, far column extracted | met |
 | early_read | 112 bits | 112 bits | 112 bits | every corner | macro, far column extracted | met |
 | ready_in_cycle | at most 4.7 ns | 2.65 ns at -40 C, 2.88 ns at 105 C | 4.37 ns | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
-| model_agreement, logic, flow | | not built | | |  | open |
 
-The planted leakage fault (cell pull-downs at 0.25 um) and the planted layout fault (dummy-cell tie left out) are both caught. That run took 207 CPU-minutes (29 minutes on 8 cores), over the 200 CPU-minutes that CI may spend, which is listed as ci_time in signoff/pending. Open items are listed in signoff/pending, and the design notes hold the stage table, the energy breakdown, the crossings, the settings check and the CPU time of every bench.
+The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. That run took 163 CPU-minutes (23 minutes on 8 cores), within the 200 CPU-minutes that CI may spend. The read energy is the one open row in signoff/pending. The design notes hold the stage table, the energy breakdown, the crossings, the model records, the settings checks and the CPU time of every bench.
+
+`signoff run --release` was tried on the same clean clone of 94e90e7. For signoff/far_column.toml it gives SIGNOFF PASS. For signoff/unaset.toml it gives SIGNOFF FAIL, because a release allows no open row and the read energy (2.62 pJ at tt against 2 pJ) is still missed. Every other row was met again with the same figures, and the three planted faults of that configuration were caught, so unaset is not released.
+
+## Host port
+
+rtl/unaset_port.sv gives the SoC one request per rising clock edge and read data one cycle later. It drives the macro's CSB half a period after the request edge, so at 80 MHz the macro gets about 6 ns of setup and hold. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, for the port's testbench and an SoC's simulations. flow/run_flow.py takes the port through the stock OpenROAD flow.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts (FLOW_HOME), and the IHP SG13G2 PDK under PDK_ROOT.
 
 ```
 make        # netlists and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-Outside CI, `make energy-breakdown` gives the read energy by block group and `make crossings` runs each block's shortest bench at the crossings of the corner ranges. The project also needs Magic and KLayout for the drawn core.
+Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
