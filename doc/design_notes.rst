@@ -366,4 +366,4 @@ CPU time of each bench in the CI run (``.ci/run``) of commit 94e90e7 in a clean 
      - under 0.1
      - under 0.1
 
-The planted faults took 104 s of wall time. The CI run of the next commit (96f8ec7, the same circuits, benches and settings, again on a clean clone with nothing else running in the session) took 194.5 CPU-minutes (11,598 s user and 72 s system, 28 minutes of wall time). Every bench took 13 to 30% longer in it (pattern 74.0, access 55.1, split 30.8 CPU-minutes), so the machine itself ran slower, and the margin to the 200 CPU-minutes is only a few percent in such a run. The next cuts would be the access bench's ten runs at a 20 ps step, which hold the 2% settings bound, and the pattern bench's operating point at ss_cold. The CI run of 8be8e32 had taken 207 CPU-minutes. Since then the pattern bench runs at reltol=2e-3 (79.1 to 63.6 CPU-minutes), the split bench's threshold sweep steps at 5 mV (47.6 to 23.7) and the start-up ramp is 50 ns (13.1 to 7.2), while the model, logic and flow benches were added (Simulator settings).
+The planted faults took 104 s of wall time. The CI run of the next commit (96f8ec7, the same circuits, benches and settings, again on a clean clone with nothing else running in the session) took 194.5 CPU-minutes (11,598 s user and 72 s system, 28 minutes of wall time). Every bench took 10 to 44% longer in it (pattern 74.0, access 55.1, split 30.8 CPU-minutes), so the machine itself ran slower, and the margin to the 200 CPU-minutes is only a few percent in such a run. The next cuts would be the access bench's ten runs at a 20 ps step, which hold the 2% settings bound, and the pattern bench's operating point at ss_cold. The CI run of 8be8e32 had taken 207 CPU-minutes. Since then the pattern bench runs at reltol=2e-3 (79.1 to 63.6 CPU-minutes), the split bench's threshold sweep steps at 5 mV (47.6 to 23.7) and the start-up ramp is 50 ns (13.1 to 7.2), while the model, logic and flow benches were added (Simulator settings).

@@ -53,7 +53,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
 
-The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. That run took 163 CPU-minutes (23 minutes on 8 cores), within the 200 CPU-minutes that CI may spend. The CI run of the next commit (96f8ec7), with the same circuits and benches, took 194.5 CPU-minutes (28 minutes), every bench 13 to 30% slower, so the margin to the budget depends on the machine. The read energy is the one open row in signoff/pending. The design notes hold the stage table, the energy breakdown, the crossings, the model records, the settings checks and the CPU time of every bench.
+The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. That run took 163 CPU-minutes (23 minutes on 8 cores), within the 200 CPU-minutes that CI may spend. The CI run of the next commit (96f8ec7), with the same circuits and benches, took 194.5 CPU-minutes (28 minutes), every bench 10 to 44% slower, so the margin to the budget depends on the machine. The read energy is the one open row in signoff/pending. The design notes hold the stage table, the energy breakdown, the crossings, the model records, the settings checks and the CPU time of every bench.
 
 `signoff run --release` was tried on the same clean clone of 94e90e7. For signoff/far_column.toml it gives SIGNOFF PASS. For signoff/unaset.toml it gives SIGNOFF FAIL, because a release allows no open row and the read energy (2.62 pJ at tt against 2 pJ) is still missed. Every other row was met again with the same figures, and the three planted faults of that configuration were caught, so unaset is not released.
 
