@@ -236,7 +236,7 @@ rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM mac
 Model
 -----
 
-model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access is the sum of the five stages of the read path. At tt the fitted parameters are a cell current of 72 uA, k = 5.7, C_BL = 24.6 fF, C_FS = 64.8 fF and an offset sigma of 8.95 mV, and the model gives 1.249 ns against 1.269 ns for the whole macro with the far column extracted.
+model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access is the sum of the five stages of the read path. At tt the fitted parameters are a cell current of 72 uA, k = 5.7, C_BL = 24.6 fF, C_FS = 64.8 fF and an offset sigma of 8.95 mV, and the model gives 1.249 ns against 1.269 ns for the whole macro with the far column extracted (model bench in the CI run of 94e90e7).
 
 Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.70 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 302 mV (ff_hot and sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 328 mV (sf_cold) and no draw is left without margin.
 

@@ -81,6 +81,12 @@ Duplicate device name
 Probing ports
    A port of a subcircuit takes the name of the parent's net, so ``v(xdut.xctl.ready)`` does not exist and the benches probe ``v(xdut.ready)``.
 
+Split start state on the schematic
+   The split deck set the far column's cells by their extracted names (xfar.xdata_xcell0_q), and ngspice stops at an .ic name that the netlist lacks, so the wcs wire-load case on the schematic core could not run. The deck now holds both sets of names under .if on a parameter, far_view_schematic, which the crossing's corner sets to 1.
+
+Host port pins and placement threads
+   With the port's pins on the left and right edges, the pins ran into the power ring's via stacks and the detailed router took 16 passes (138 CPU-seconds) to clear a clock-to-VDD spacing error. The macro-side pins are now on the top edge and the SoC side on the bottom, and routing takes 6 CPU-seconds. Global placement of the 88 cells also cost about 200 CPU-seconds while OpenMP threads spun on a loaded machine; the flow script sets OMP_WAIT_POLICY=passive, which brings it under 1 s.
+
 Simulator settings
 ------------------
 
