@@ -8,7 +8,8 @@ PYTHON ?= python3
 
 .PHONY: all netlists test pytest signoff clean
 
-all: netlists
+# the macro benches simulate the drawn far column, so the layout is built too
+all: netlists layout
 	signoff sim signoff/unaset.toml pattern --corner tt
 
 netlists: $(NETLISTS)

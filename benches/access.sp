@@ -6,7 +6,10 @@
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
 .option method=gear klu
+* far column start state by its schematic names where far_view_schematic = 1
+.param far_view_schematic=0
 .include benches/generated/macro_start.inc
+.include benches/generated/q_start.inc
 
 * precharge must wait for the far end of the word line, and SET ends the word line (read of word 15 at 17 ns)
 .meas tran setup when v(xdut.set)='vdd/2' rise=1 from=17n to=22n

@@ -6,6 +6,8 @@
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
 .option method=gear klu
+* far column start state by its schematic names where far_view_schematic = 1
+.param far_view_schematic=0
 .include benches/generated/macro_start.inc
 
 .control

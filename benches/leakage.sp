@@ -1,5 +1,7 @@
 * unaset array leakage, word lines off and bitlines precharged, and the macro's standby current
 .include benches/generated/leakage.inc
+* far column start state by its schematic names where far_view_schematic = 1
+.param far_view_schematic=0
 .include benches/generated/macro_start.inc
 .include benches/macro_bench.inc
 .include spice/unaset.spice

@@ -21,7 +21,7 @@ COLUMNS = {
     "pattern": MACRO_PINS,
     "access": MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)],
     "split": ["time", "v(bl)", "v(blb)", "v(set)", "v(fs)"],
-    "energy": ["time", "i(vdd_macro)", "v(csb)"],
+    "energy": ["time", "i(vdd_macro)", "v(csb)"] + [f"v(q{bit})" for bit in range(BITS)],
     "leakage": ["time", "i(vcell)", "i(vpre)"],
 }
 # Read when present: fastset and tailvt_col in split, i(vdd_macro) in leakage
@@ -218,7 +218,22 @@ def access(waves, vdd, options):
     return [("access_ns", f"{worst * 1e9:.4f}"),
             ("access_reads", str(counted)),
             ("bits_correct", str(sum(correct))),
-            ("pulse_errors", str(pulse_errors(waves, vdd, cycles)))]
+            ("pulse_errors", str(pulse_errors(waves, vdd, cycles))),
+            ("write_q_flips", str(write_q_flips(waves, vdd, cycles)))]
+
+
+def write_q_flips(waves, vdd, cycles):
+    """Q bits that change in write cycles, between the CSB fall and the next one; Q holds the last read."""
+    time = waves["time"]
+    flips = 0
+    for cycle in cycles:
+        if not cycle["write"]:
+            continue
+        for bit in range(BITS):
+            old = before(time, waves[f"v(q{bit})"], cycle["fall"]) > vdd / 2
+            new = before(time, waves[f"v(q{bit})"], cycle["strobe"]) > vdd / 2
+            flips += old != new
+    return flips
 
 
 def pulse_errors(waves, vdd, cycles):
@@ -294,13 +309,28 @@ def split(waves, vdd, options):
 
 
 def energy(waves, vdd, options):
+    time = waves["time"]
     falls = csb_falls(waves, vdd)
     cycles = len(falls) - 2
     if cycles < 4:
         raise MeasureError(f"the energy window holds {max(cycles, 0)} cycles, at least 4 are needed")
-    charge = integral(waves["time"], waves["i(vdd_macro)"], falls[0], falls[-2])
+    charge = integral(time, waves["i(vdd_macro)"], falls[0], falls[-2])
     joules = -vdd * charge / cycles
-    return [("read_pj", f"{joules * 1e12:.6g}"), ("cycles", str(cycles))]
+
+    # Bits that each read of the window flips, Q taken just before its CSB fall and before the next
+    flipped = []
+    per_read = []
+    for index in range(cycles):
+        start, stop = falls[index], falls[index + 1]
+        old = [before(time, waves[f"v(q{bit})"], start) > vdd / 2 for bit in range(BITS)]
+        new = [before(time, waves[f"v(q{bit})"], stop) > vdd / 2 for bit in range(BITS)]
+        flipped.append(sum(first != last for first, last in zip(old, new)))
+        per_read.append(-vdd * integral(time, waves["i(vdd_macro)"], start, stop) * 1e12)
+    figures = [("read_pj", f"{joules * 1e12:.6g}"), ("cycles", str(cycles)),
+               ("bits_flipped_min", str(min(flipped)))]
+    figures += [(f"read{index}_pj", f"{value:.4g}") for index, value in enumerate(per_read)]
+    figures += [(f"read{index}_flipped", str(count)) for index, count in enumerate(flipped)]
+    return figures
 
 
 def leakage(waves, vdd, options):

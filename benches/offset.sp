@@ -3,38 +3,51 @@
 * favours BL, and the decision changes at a split of -offset_mv.
 .option method=gear klu
 
-.param split=0
-.param bl_start={vdd - max(-split, 0)}
-.param blb_start={vdd - max(split, 0)}
+* trial step in volts; the coupling turns 1 V into about 80 mV of split
+.param step=0
+.param bl_step={-max(-step, 0)}
+.param blb_step={-max(step, 0)}
 
-* supplies and read enable
+* supplies; read enable on, no write, every word line off
 Vdd VDD 0 {vdd}
+Vbench vbench 0 {vdd}
 Vrd RD 0 {vdd}
 
-* SET from a kit buffer, about 100 ps from 10 to 90 percent at tt
-* The 110 fF gives the same edge as 15 more amplifiers as transistors and 10 fF of wire.
-Vset SETIN 0 pwl(0 0 300p 0 350p {vdd})
-Xdrive SET SETIN VDD 0 sg13g2_buf_8
-XCset SET 0 cparasitic c=110f
+* precharge off at 0.2 ns and SET at 0.5 ns, both from kit buffers, as in a read
+* The 80 fF on SET stands for the other 15 amplifiers' tails and decoupling gates and the SET wiring.
+Vpre PREIN 0 pwl(0 0 200p 0 250p {vdd})
+Xbpre PREB PREIN vbench 0 sg13g2_buf_2
+Vset SETIN 0 pwl(0 0 500p 0 550p {vdd})
+Xdrive SET SETIN vbench 0 sg13g2_buf_8
+XCset SET 0 cparasitic c=80f
 
-* amplifier and its loads
+* the column's periphery on the bitlines; the 12 fF a side stands for the wire and the drains of
+* 16 cells whose word lines are off, which would only slow the 150 runs down
+Xpre BL BLB PREB VDD precharge
 Xsense BL BLB SET SL SLB VDD 0 sense_amp
 Xlatch SL SLB RD Q VDD 0 output_latch
-XCbl BL 0 cparasitic c=15f
-XCblb BLB 0 cparasitic c=15f
-XCq Q 0 cparasitic c=12f
+Xdriver BL BLB 0 0 0 0 write_driver
+XCbl BL 0 cparasitic c=12f
+XCblb BLB 0 cparasitic c=12f
+XCq Q 0 cparasitic c=10f
 
-* The bitlines float from a precharged start, one lowered by the trial split. No cell is
-* attached, so the split stays as set; in the array a read cell moves a bitline about 0.3 V
-* in 100 ps at tt, which is why the offset is found with the bitlines held still.
-.ic v(BL)={bl_start} v(BLB)={blb_start} v(Xlatch.HOLD)=0
+* The split is coupled onto the floating bitlines once the precharge has let go, by a step on a
+* small capacitor on each side, so nothing drives them when SET rises and the charge that the
+* pair's gates then draw is part of the offset. No cell is on, so the split holds until SET.
+Vbls BLSTEP 0 pwl(0 0 300p 0 400p {bl_step})
+Vblbs BLBSTEP 0 pwl(0 0 300p 0 400p {blb_step})
+XCcbl BL BLSTEP cparasitic c=2f
+XCcblb BLB BLBSTEP cparasitic c=2f
+
+* output latch holding a 0, as after a read, since a latch that resolves during the run kicks SL and SLB
+.ic v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
 
 .control
-set lower = -0.064
-set upper = 0.064
+set lower = -0.8
+set upper = 0.8
 set failed = 0
 
-* ends first, then 12 halvings
+* ends first, then 12 halvings; the split is read just before SET rises
 let step = 0
 while step < 14
   if step = 0
@@ -48,10 +61,10 @@ while step < 14
   end
   set trial = "$&trial"
   set now = "$&step"
-  alterparam split = $trial
+  alterparam step = $trial
   reset
-  save v(SL) v(SLB) v(VDD)
-  tran 2p 1.5n
+  save v(SL) v(SLB) v(VDD) v(BL) v(BLB)
+  tran 2p 1.5n 0 5p
 
   * decision at the end of the run
   set decided = 0
@@ -59,16 +72,19 @@ while step < 14
   if time[last] > 1.49n
     let gap = v(SL)[last] - v(SLB)[last]
     let full = 0.5 * v(VDD)[last]
+    meas tran bl_at find v(BL) at=0.48n
+    meas tran blb_at find v(BLB) at=0.48n
+    let trial_split = bl_at - blb_at
     set decided = 1
   end
   if $decided = 0
-    echo "offset: transient stopped early at split $trial"
+    echo "offset: transient stopped early at step $trial"
     set failed = 1
     break
   end
   if $now < 2
     if abs(gap) < full
-      echo "offset: no full decision at split $trial"
+      echo "offset: no full decision at step $trial"
       set failed = 1
       break
     end
@@ -85,11 +101,20 @@ while step < 14
         break
       end
     end
-  else
+  end
+  if $now = 0
+    set split_upper = "$&trial_split"
+  end
+  if $now = 1
+    set split_lower = "$&trial_split"
+  end
+  if $now > 1
     if gap > 0
       set upper = $trial
+      set split_upper = "$&trial_split"
     else
       set lower = $trial
+      set split_lower = "$&trial_split"
     end
   end
   destroy all
@@ -97,7 +122,7 @@ while step < 14
 end
 
 if $failed = 0
-  let offset = -500 * ($lower + $upper)
+  let offset = -500 * ($split_lower + $split_upper)
   echo "offset_mv = $&offset"
 end
 quit

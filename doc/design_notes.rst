@@ -7,10 +7,10 @@ Cell NMOS length
    Longer cell NMOS devices leaked more, not less (ff_hot, W = 0.2 um: 0.87 nA at L = 0.13 um, 7.8 nA at L = 0.35 um, benches/ioff.sp). Every cell NMOS is at minimum length. The cell leaks 4.39 nA per bit at ff_hot (leakage bench).
 
 Sense amplifier offset
-   An input pair of 0.5 um2 gave about 11 mV sigma, because the kit's beta and length mismatch add to the threshold term. The pair is 3.0/0.25 um (0.75 um2), which gives 7.49 mV sigma over 30 samples at tt (offset bench).
+   An input pair of 0.5 um2 gave about 11 mV sigma with sources on the bitlines, because the kit's beta and length mismatch add to the threshold term. The offset bench now drives the amplifier from precharged bitlines that float once PREB rises, with the trial split coupled in through 2 fF on each side, so the charge that the latch draws from the bitlines at SET is part of the figure. Measured that way, the 3.0/0.25 um pair (0.75 um2) gave 5.8 to 6.3 mV sigma over the five corners, so it could shrink to save read energy. The pair is now 1.8/0.25 um (0.45 um2) with 0.7/0.25 um loads, which gave 7.5 to 8.3 mV sigma at the five corners with a 1 um tail (offset bench, 30 samples a corner, schematic, ``signoff sim``). The tail is now 1.4 um, and the CI run gives the figure of record.
 
 SET load
-   The SET line is about 110 fF (16 tails, 32 decoupling gates and wire), more than the 90 fF planned. The fast-set PMOS is 10 um.
+   The SET line carries 16 tails and 32 decoupling gates and, in the drawn column, 22 fF of wiring. It was about 110 fF with 2 um tails and 0.5 um decoupling devices. The tails are now 1.4 um and the decoupling devices 0.4 um, and the fast-set PMOS went from 10 to 6 um with them. A 1 um tail saved 12 fJ more but left the SET to Q stage 100 ps slower on the extracted column.
 
 Control start path
    The first control took 480 ps from CSB to CYC and 370 ps more to release the rails, through NOR latches and long delay inverters. The cycle latch is now a NAND pair set by STARTB, and the rails are released from CYC without a delay line, since the inputs are held 0.6 ns after CSB falls. Access at tt went from about 2.0 ns to 1.47 ns (access bench, tt, 27 C).
@@ -19,31 +19,52 @@ Replica stacks lagged the word line
    The FS stacks were gated by the set generator's regenerated word line and started 80 ps after the cells. They are now gated by the word line itself.
 
 Replica detector trips late
-   The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop, so SET follows the word line by 308 ps at tt and 513 ps at ss_cold against the plan's 200 and 350 ps. We keep it, because the split it gives at the tail threshold is 440 to 490 mV nominal on the extracted core, inside the 400 to 600 mV that the plan aims at, and the access keeps 2.9 ns of margin at the worst corner. A faster trip would need a detector with an NMOS input referred to a bias, which the replica's tracking would then depend on. Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge now pulls the detector low once FS is back up.
+   The skewed detector inverter needs a full PMOS threshold below VDD, so in the first cut FS was at about 0.13 V when the fast-set gate fell, SET rose 300 ps after the word line and the split came to 476 to 831 mV over corners and samples. Six stacks a row (three devices of two fingers on a shared drain, so FS gains little drain) brought the fall ratio from 1.6 to 1.9 on the schematic, and the split at the tail threshold to 472 to 544 mV over the five corners (split bench, nominal, schematic core). A 4 um detector PMOS gained only 6 ps and is back at 2 um. The trip itself is still late, since the PMOS needs about 0.6 V of droop, so SET follows the word line by 308 ps at tt and 513 ps at ss_cold against the plan's 200 and 350 ps. We keep it, because the split it gives at the tail threshold is 440 to 490 mV nominal on the extracted core, inside the 400 to 600 mV that the plan aims at, and the access keeps 2.9 ns of margin at the worst corner. A faster trip would need a detector with an NMOS input referred to a bias, which the replica's tracking would then depend on. Its pull-down was 0.15/1.0 um and held READY back after every cycle. A 0.6 um NMOS gated by the precharge pulled the detector low once precharge began, but FS was still low then and the detector's PMOS fought it. An NMOS gated by FS is now in series with it, so the reset acts only once FS is back up. On the extracted column the detector output starts to rise only when FS is near 0.5 V and crosses half the supply with FS near 0.25 V, because it drives the fast-set NAND, the word-line end and READY. A two-inverter buffer behind a detector with one small gate as its load was tried on the schematic with the column's extracted wire loads added, and it tripped 28 ps later with a 2 um PMOS and 55 ps later with a 1 um PMOS, so it was not kept.
 
 Word-line end
-   SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself, so SET reaches the word line through five gates. With the gates on that path sized up, SET to the far end of the word line falling takes 242 to 251 ps at tt and 384 to 385 ps at ss_cold (word_line_end row in the CI run, -40 C and 105 C). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
+   SET ended the word line about 800 ps later, through WLEND, the rails and the decoder, so the bitlines and FS swung fully in every read. The low predecoder is now a NAND3 whose third input is WLEN, the NOR node of the WLEND latch itself. The latch is now set by the detector output (FSLOW) instead of SET, so WLEN is one gate behind the detector. On the schematic at tt the word line fell 68 ps sooner at its far end, and the read energy dropped by 0.02 pJ. The detector takes 1.2 um gates from this, half what SET drove. The end path measured at tt on the extracted column is 72 ps from the detector to WLEN and 192 ps from WLEN to the far end of the word line falling, so the word line is on for 470 ps there. SET to the word line falling is given by the word_line_end row (CI run). WLEN is high in standby too, which is harmless because the rails are low then and are withdrawn at WLEND, so no word line can pulse when the input latches open (word_line_pulses row).
 
 Read energy
-   The limit is 2 pJ a read at tt. ``make energy-breakdown`` runs the energy bench with every block group on its own supply, written from spice/unaset.spice by benches/energy_breakdown.py (schematic core). Four rounds of cuts, each measured with the energy bench at tt:
+   The limit is 2 pJ a read at tt. The energy bench reads word 12 before its window, so that every read in the window flips all 16 outputs, and it prints each read's energy and the bits it flipped (the first cut's window began with Q at 0xFFFF, which read 2.62 pJ against a steady 2.66 pJ). ``make energy-breakdown`` runs the same bench with every block group on its own supply (schematic core). The first four rounds of cuts, on the old bench, took the schematic core from 2.78 to 2.40 pJ and left the extracted macro at 2.62 pJ. The second cut of the read path was measured step by step with the energy bench at tt through ``signoff sim``, on the schematic core with the far column by its schematic names:
 
    .. list-table::
       :header-rows: 1
 
-      * - Change
-        - pJ a read
-      * - First cut
-        - 2.78
-      * - Word line ended through WLEN, data rails released in writes only
-        - 2.74
-      * - Read enable left high through back-to-back reads, WLF pull-up only after SET
-        - 2.63
-      * - Detector reset device, output-latch pull-ups at 0.3 um
-        - 2.50
-      * - Data-latch clock in writes only
-        - 2.40
+      * - Step
+        - pJ a read, schematic core
+      * - First cut, every read flipping 16 bits
+        - 2.496
+      * - Output latch with read gates and a NAND set-reset pair, no ratioed fight
+        - 2.393
+      * - Word line ended from the detector output
+        - 2.371
+      * - Cell access devices 0.15 um, and the replica's stack access devices with them
+        - 2.278
+      * - Latch pair 2.2/0.25 um, loads 0.8/0.25 um, tail 1.0 um
+        - 2.112
+      * - Latch pair 1.8/0.25 um, loads 0.7/0.25 um, decoupling 0.4 um, precharge 0.45 and 0.2 um
+        - 2.027
+      * - Detector reset in series with an FS-gated device
+        - 2.021
+      * - WLEN, WLEND, RELB and WLF pull-ups narrowed
+        - 1.995
+      * - Word-line driver sized for the lighter word line
+        - 1.973
+      * - Fast-set PMOS 6 um, Q driver 0.6/0.3 um
+        - 1.932
 
-   The word line now ends sooner, but at 3 V/ns a bitline still swings almost fully within its 450 ps at tt, so the bitline restore stays at 0.65 pJ. The extracted far column, the faster start and word-line-end gates and the request latch brought the figure back to 2.62 pJ (CI run). The row stays open (read_energy in signoff/pending), and the breakdown below shows where the rest goes.
+   The extracted far column adds about 0.16 pJ, mostly the wiring of FS (36 fF, full swing every cycle), SET (22 fF), WLF (19 fF) and bitline 15, which the schematic core does not carry. With the extracted column the energy bench gave 2.132 pJ after the word-line driver step and 2.107 pJ after the fast-set and Q-driver step. That circuit read 12% slower than the first cut at tt (1.398 against 1.25 ns at -40 C), mostly from SET to Q15 (423 ps against 295 ps), because the drawn output latch's inner nodes carry about 2 fF of wiring each. A cycle-latch and start path narrowed by a third saved 41 fJ (2.066 pJ). We gave part of that back for speed: the latch gates at 0.45 um, the input inverters' PMOS at 0.5 um, the Q driver at 0.8/0.4 um and the tails at 1.4 um brought the access to 1.316 ns at tt and 2.195 ns at ss_cold, within 6% of the first cut, at 2.226 pJ with the first-cut start path. The narrowed start path is kept in the circuit of record, and the CI run gives its figure. A stronger word-line driver pull-down, to end the word line sooner, cost 15 fJ more than it saved. An AOI set-reset latch cut one gate from the set path but made the reset path 63 ps slower, so it was not kept.
+
+   The row stays open (read_energy in signoff/pending). The next levers are the FS and SET wiring of the drawn replica column, whose full swing every cycle costs about 0.08 pJ, and the detector, which trips only when FS is near 0.25 V, so the word line stays on for 470 ps at its far end and the falling bitline reaches about 0.1 V. A single FS lane was drawn and extracted at 46 fF against 36 fF, because the Metal1 jogs from the stacks cost more than the second Metal2 lane.
+
+Gate-input sense amplifier
+   The plan's second cut put the bitlines on the gates of a latch-type amplifier (input pair under a cross-coupled latch whose small nodes are precharged high), to take the 15 fF sense nodes off the bitlines. We built it and ran it in the offset bench from floating bitlines (30 samples, tt, schematic), and it does not reach the offset limit at an energy that pays. The first try (pair 1.5/0.3 um, latch NMOS 0.8/0.2 um, PMOS 0.5/0.2 um) gave 20 mV sigma. Its nominal offset was -45 mV until the output latch's input devices were moved next to ground, because a NAND input whose source sits on a floating stack node loads SL and SLB by the stored bit. The precharge devices on SET fought the tail during the SET edge and added about 10 mV, so they moved to PREB. With the kit's mismatch switched off device by device (mm_ok=0), the latch NMOS alone gave 12.9 mV and the input pair 4.8 mV. The bitlines sit at the supply, so the pair runs at a large overdrive and hands the latch almost no gain before the latch NMOS conduct. The pair's gate charge also halves the split on floating bitlines while the latch decides (-9.7 mV became -4.3 mV). The best point, 10.5 mV, needed 1.6 um2 a pair device and 0.48 um2 a latch device, which puts about 13 fF on each bitline. A small version saved 0.20 pJ a read on the schematic core (2.50 to 2.30 pJ) but had 21 mV sigma, and a two-stage version with a NOR latch behind the pair gave 48 mV. We kept the first cut's decoupled latch, whose latch pair sees the split directly, and made it smaller instead (Read energy below).
+
+Output latch in writes
+   SET fires in writes too, so the output latch is written only through read gates (NAND of RD and each inverted sense node) into a NAND set-reset pair, and Q holds the last word read through writes. The access bench now prints the Q bits that change in its writes (write_holds_q row). Its first run at ss_cold and 105 C counted 16, all in the first write: the latches came out of the operating point unset and settled then. The access bench now starts every output latch holding 0x0000 (benches/generated/q_start.inc).
+
+Bitline coupling on the drawn column
+   On the extracted column at tt the bitline that stays high sags by 0.25 V at SET and by 0.36 V when the word line falls, because BL and BLB are neighbouring Metal2 lanes with about 4.5 fF between them. Only bitline 15 is drawn, so the energy bench sees this on one column.
 
 Start-up record
    The first start-up run stopped at 610 ns, 0.5 ns short of the record that the measurement needs after the last CSB fall. The record length now comes from the stimulus script, like every other macro bench. The supply ramp was also cut from 500 ns to 200 ns, with the first CSB fall at 250 ns, because the idle ramp cost 6 CPU-minutes a run at 100 ps steps. A 200 ns ramp is still slow against every gate delay of the macro. Start-up gives 16 of 16 bits at tt (3.5 CPU-minutes) and at every corner in the whole run.
@@ -87,6 +108,32 @@ Split start state on the schematic
 Host port pins and placement threads
    With the port's pins on the left and right edges, the pins ran into the power ring's via stacks and the detailed router took 16 passes (138 CPU-seconds) to clear a clock-to-VDD spacing error. The macro-side pins are now on the top edge and the SoC side on the bottom, and routing takes 6 CPU-seconds. Global placement of the 88 cells also cost about 200 CPU-seconds while OpenMP threads spun on a loaded machine; the flow script sets OMP_WAIT_POLICY=passive, which brings it under 1 s.
 
+Drawn core
+----------
+
+The far column and replica column were redrawn with the second-cut cells (layout/column_far.tcl, 17.7 by 70.3 um, 1245 um2). ``signoff run signoff/far_column.toml`` gives SIGNOFF PASS on the final script: zero DRC errors in the kit's KLayout deck, LVS match of 433 devices and 30 ports, split at least 416 mV at tt, ss_cold and ff_hot (extracted), and the planted dummy-tie fault caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawing
+     - Figure
+   * - Supplies
+     - Metal4 straps the column's height, VDD 1.90 um wide (37.2 squares), VSS 2.09 um (33.8 squares), pins at both ends
+     - 88 mOhm a square (kit's Magic extraction rules), 3.3 and 3.0 Ohm end to end
+   * - SET and WLF
+     - VSS lane between them
+     - coupling 8.3 fF before, 0.41 fF after
+   * - Symmetry
+     - precharge one mirrored strip, SET and VDD fed from the centre line, mirror VSS lanes beside SLB and BL
+     - BL 14.99 fF, BLB 15.12 fF (0.8% apart, 3% before); SL 2.34 fF, SLB 2.32 fF
+   * - Fast set
+     - fixed subcell drawn by coordinates, no contact solver or track router
+     - a layer-by-layer XOR against the old solver's output was empty before the resizing
+
+The SET driver's supply reaches the VDD strap 54.6 um from the top pin and 15.5 um from the bottom one, which is 0.56 Ohm of strap, in series with about 0.76 Ohm of Metal3 link and the fast-set tier's 0.3 um Metal1 rail. SET rises at about 14 V/ns into about 80 fF, so the fast-set PMOS draws about 1.2 mA at the edge, and the strap and link drop about 1.6 mV. The Metal1 rail's share was not computed. The capacitance-only extraction cannot show the drop, so this estimate stands in for it. The kit's antenna deck (antenna.drc, KLayout, one thread) was run once on the drawn core before the last resizing and reported no violation of its 31 rules. It was not rerun after the latch and tail widths changed.
+
 Simulator settings
 ------------------
 
@@ -107,6 +154,8 @@ The access bench was run three ways on the same deck, with gear and KLU througho
      - 1.8406 ns, 5.9 CPU-min
      - 1.8469 ns (+0.3%), 4.3 CPU-min
      - 1.9028 ns (+3.4%)
+
+The pattern bench stopped at sf_cold with 'timestep too small' at 148 ns and again at 283 ns, each about 1.1 ns after a CSB fall of a read, when a 90 ps step at reltol=2e-3 ran into the sense event. With the default reltol it read 512 bits in 19 minutes, and with reltol=2e-3 and a 50 ps largest step in 13 minutes on the same loaded machine, so the pattern bench now steps at 50 ps.
 
 A 100 ps largest step misses the 2% bound at ss_cold, and 50 ps was no better (1.8990 ns, +3.2%). reltol=1e-4 with 100 ps came to 1.8407 ns but took 5.9 CPU-minutes. The access bench therefore steps at 20 ps with the default reltol. The other macro benches keep 100 ps, since their figures are bit counts or an energy over whole cycles.
 

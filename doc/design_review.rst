@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. Findings that are not fully mended say so, and stay in signoff/pending.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47; R30, R31, R37 to R42 and R47 concern the model, the host port and the self-test and are not built yet. Findings that are not fully mended say so, and stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,58 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - An early CSB fall was captured with inputs that changed 0.6 ns after it.
      - Hold stated from the later of CSB fall and READY; the early cycle's inputs are held until 0.3 ns before the next fall, and the next fall comes two periods after the write.
      - early_read row; benches/stimulus.py.
+   * - R28
+     - high
+     - The energy bench's window began with Q at 0xFFFF, so its first read flipped 11 bits.
+     - The bench reads the complement of its first word ahead of the window and prints each read's energy and flipped bits.
+     - Energy bench: bits_flipped_min and readN_flipped; read_energy row.
+   * - R29
+     - high
+     - Read energy 2.66 pJ steady against 2 pJ, every node swinging fully.
+     - Second cut: read-gated NAND output latch, word line ended from the detector, 0.15 um cell access devices, smaller latch pair, tails and precharge, detector reset without a fight, narrower control pull-ups. 2.23 pJ extracted. Not met.
+     - read_energy row, in signoff/pending; design notes, Read energy.
+   * - R32
+     - medium
+     - Supplies on 0.2 um Metal2 trunks with one pin each.
+     - Metal4 straps with pins at both ends; drop estimated from squares and peak current.
+     - far_column DRC and LVS; design notes, Drawn core.
+   * - R33
+     - medium
+     - SET crossed BLB alone and BLB carried 3% more capacitance.
+     - Mirrored precharge, SET and VDD from the centre line; BLB now 0.8% over BL. The offset bisection on the extracted column was not run.
+     - far_column extraction; design notes, Drawn core.
+   * - R34
+     - medium
+     - SET and WLF on adjacent lanes with 8.3 fF between them.
+     - VSS lane between them, 0.41 fF left. The WLF bump at the SET edge was not measured.
+     - far_column extraction.
+   * - R35
+     - medium
+     - The layout script had grown a contact solver and a track router.
+     - Fast set as a fixed subcell placed by coordinates.
+     - Reading of layout/column_far.tcl.
+   * - R36
+     - medium
+     - `make` failed on a fresh clone, because it did not build the layout.
+     - `all` builds the layout; the README says what `make` needs.
+     - `make` on a fresh clone.
+   * - R43
+     - high
+     - An ungated output latch would take the write data, since SET fires in writes.
+     - Read gates on RD ahead of the set-reset pair.
+     - write_holds_q row; access and pattern benches.
+   * - R44
+     - high
+     - The split cannot be cut to 150 to 350 mV with this detector, and the word-line pulse was assumed.
+     - The word line ends one gate after the detector; the measured end path is in the design notes. The split is what the replica gives, 400 mV or more on the extracted column.
+     - split row at every corner; word_line_end row.
+   * - R45
+     - high
+     - The second-cut budget came to about 1.9 pJ, over the 1.8 pJ target.
+     - The narrower access device was taken; read SNM rose to 194 mV and the pattern at sf_cold writes every bit.
+     - read_snm and pattern rows; read_energy row.
+   * - R46
+     - high
+     - An offset bench with sources on the gates misses the charge that the amplifier draws from floating bitlines.
+     - Offset bench from precharged bitlines released by PREB, split coupled in. The gate-input amplifier was built and dropped (design notes), so the split bench's gate-difference print has no pair to probe and was not added.
+     - offset row at every corner.

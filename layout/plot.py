@@ -7,7 +7,12 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown, GDS layer numbers of the kit
-SHOWN = {1: "Activ", 5: "GatPoly", 6: "Cont", 8: "Metal1", 19: "Via1", 10: "Metal2", 29: "Via2", 30: "Metal3", 31: "NWell"}
+SHOWN = {1: "Activ", 5: "GatPoly", 6: "Cont", 8: "Metal1", 19: "Via1", 10: "Metal2", 29: "Via2", 30: "Metal3", 31: "NWell",
+         49: "Via3", 50: "Metal4"}
+
+# The kit draws Metal4 in nearly the green of Activ, and the supply straps cover
+# the whole column, so they get a violet of their own and a light hatch.
+RECOLOURED = {49: (0x5a1e8c, 13), 50: (0x9b4dff, 5)}
 
 
 def render(gds, png, width):
@@ -26,6 +31,11 @@ def render(gds, png, width):
     view.load_layer_props(properties)
     for layer in view.each_layer():
         layer.visible = layer.source_layer in SHOWN and layer.source_datatype == 0
+        if layer.visible and layer.source_layer in RECOLOURED:
+            colour, pattern = RECOLOURED[layer.source_layer]
+            layer.fill_color = colour
+            layer.frame_color = colour
+            layer.dither_pattern = pattern
     view.zoom_box(box.enlarged(0.5, 0.5))
     view.save_image(png, width, height)
     print(f"{png}: {width} x {height} px, {box.width():.2f} x {box.height():.2f} um, cell {top.name} of layout {index}")

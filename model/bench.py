@@ -323,11 +323,30 @@ def read_column(run, word):
     }
 
 
+def start_state(extracted):
+    """Lines of benches/generated/macro_start.inc that hold for this view of the far column: its
+    .if branch names the schematic's nets and its .else branch the extraction's."""
+    lines, branch = [], None
+    for line in (ROOT / "benches" / "generated" / "macro_start.inc").read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".if":
+            branch = "schematic"
+        elif word == ".else":
+            branch = "extracted"
+        elif word == ".endif":
+            branch = None
+        elif branch is None or branch == ("extracted" if extracted else "schematic"):
+            lines.append(line)
+    if branch is not None:
+        raise BenchError("benches/generated/macro_start.inc has an .if without .endif")
+    return lines
+
+
 def front_end(run):
     (run.folder / "front_end.spice").write_text(front_end_circuit())
     data = " ".join(f"d{bit}" for bit in range(16))
     inputs = "\n".join(f"Xbd{bit} d{bit} low_src vbench 0 sg13g2_buf_2" for bit in range(16))
-    start = (ROOT / "benches" / "generated" / "macro_start.inc").read_text().splitlines()
+    start = start_state(run.extracted)
     states = [line for line in start if re.search(r"xdut\.(xctl|xfar)\.", line)]
     if not any("xdut.xctl." in line for line in states):
         raise BenchError("benches/generated/macro_start.inc sets no control state")

@@ -175,6 +175,8 @@ def test_groups_sum_to_the_supply(tmp_path, macro):
     second = 3e-4 * ((time % 10e-9) > 6e-9)
     rails = list(macro.rails.values())
     columns = {"time": time, "v(csb)": csb, "i(vdd_macro)": -(first + second)}
+    for bit in range(16):
+        columns[f"v(q{bit})"] = np.zeros_like(time)
     for rail in rails:
         columns[f"i(v.xdut.{rail})"] = np.zeros_like(time)
     columns[f"i(v.xdut.{rails[0]})"] = -first
@@ -198,7 +200,8 @@ def test_groups_sum_to_the_supply(tmp_path, macro):
 
 def test_short_record_fails(tmp_path, macro):
     path = tmp_path / "waves.txt"
-    columns = ["time", "v(csb)", "i(vdd_macro)"] + [f"i(v.xdut.{rail})" for rail in macro.rails.values()]
+    columns = (["time", "v(csb)", "i(vdd_macro)"] + [f"v(q{bit})" for bit in range(16)]
+               + [f"i(v.xdut.{rail})" for rail in macro.rails.values()])
     rows = [" ".join(columns)] + [" ".join(["0"] * len(columns)), " ".join(["1e-9"] + ["0"] * (len(columns) - 1))]
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(breakdown.BreakdownError, match="before the .tran stop"):

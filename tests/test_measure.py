@@ -189,6 +189,20 @@ def test_access_takes_the_slowest_full_read(tmp_path, capsys, delays):
     assert figures["bits_correct"] == 64
 
 
+def test_access_counts_q_changes_in_writes(tmp_path, capsys):
+    # The second write drives eight Q bits high, as a latch that took the write data would
+    cycles = access_cycles(0.5 * NS, 0.5 * NS)
+    cycles[1] = (True, 6, 0x0000, word(0x0F0F), 0.5 * NS)
+    path = write_waves(tmp_path / "waves.txt", macro_record(cycles))
+    code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["write_q_flips"] == 8
+
+    path = write_waves(tmp_path / "clean.txt", macro_record(access_cycles(0.5 * NS, 0.5 * NS)))
+    code, figures = run(capsys, "access", "--file", path, "--vdd", VDD)
+    assert figures["write_q_flips"] == 0
+
+
 def test_access_waits_for_the_last_entry_into_the_band(tmp_path, capsys):
     columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
     fall = 3 * PERIOD + 1.05 * NS
@@ -343,13 +357,27 @@ def test_split_fails_when_fast_set_gate_never_falls(tmp_path, capsys):
 
 
 # Energy
-def energy_record(falls, current):
+def energy_record(falls, current, words=None):
+    """Q takes words[k] 2 ns after fall k (default: 0x1234 and its complement in turn)."""
     time = np.arange(int(round((falls * 10 + 2) * NS / STEP)) + 1) * STEP
     csb = [(0.0, VDD)]
     for index in range(falls):
         start = index * 10 * NS + 1.0 * NS
         csb += [(start, VDD), (start + 0.1 * NS, 0.0), (start + 5 * NS, 0.0), (start + 5.1 * NS, VDD)]
-    return {"time": time, "i(vdd_macro)": current(time), "v(csb)": pwl(time, csb + [(time[-1], VDD)])}
+    columns = {"time": time, "i(vdd_macro)": current(time), "v(csb)": pwl(time, csb + [(time[-1], VDD)])}
+    if words is None:
+        words = [0x1234 ^ (0xFFFF if index % 2 else 0) for index in range(falls)]
+    start_word = words[0] ^ 0xFFFF
+    for bit in range(16):
+        points = [(0.0, VDD * (start_word >> bit & 1))]
+        level = points[0][1]
+        for index, word in enumerate(words):
+            edge = index * 10 * NS + 3.0 * NS
+            new = VDD * (word >> bit & 1)
+            points += [(edge, level), (edge + 0.1 * NS, new)]
+            level = new
+        columns[f"v(q{bit})"] = pwl(time, points + [(time[-1], level)])
+    return columns
 
 
 def test_energy_of_constant_current(tmp_path, capsys):
@@ -375,6 +403,42 @@ def test_energy_of_pulse_per_cycle(tmp_path, capsys):
     assert code == 0
     assert figures["cycles"] == 5
     assert figures["read_pj"] == pytest.approx(VDD * 3.0, rel=1e-6)
+
+
+def test_energy_counts_the_bits_each_read_flips(tmp_path, capsys):
+    # The third read changes only five bits, so the fourth changes the other eleven back
+    words = [0x1234, 0xEDCB, 0xEDCB ^ 0x001F, 0x1234, 0xEDCB, 0x1234, 0xEDCB]
+    path = write_waves(tmp_path / "waves.txt", energy_record(7, lambda time: np.full_like(time, -0.1e-3), words))
+    code, figures = run(capsys, "energy", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert [figures[f"read{index}_flipped"] for index in range(5)] == [16, 16, 5, 11, 16]
+    assert figures["bits_flipped_min"] == 5
+
+
+def test_energy_of_each_read(tmp_path, capsys):
+    # Unequal charge in both orders: the per-read figures follow the cycles, not a sorted list
+    charges = [3, 1, 4, 1, 5, 9, 2]
+
+    def current(time):
+        points = [(0.0, 0.0)]
+        for index, charge in enumerate(charges):
+            start = index * 10 * NS + 2.0 * NS
+            peak = -2e-3 * charge
+            points += [(start, 0.0), (start + 0.1 * NS, peak), (start + 0.5 * NS, peak), (start + 0.6 * NS, 0.0)]
+        return pwl(time, points + [(time[-1], 0.0)])
+
+    path = write_waves(tmp_path / "waves.txt", energy_record(7, current))
+    code, figures = run(capsys, "energy", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert [figures[f"read{index}_pj"] for index in range(5)] == pytest.approx([VDD * c for c in charges[:5]], rel=1e-3)
+    assert figures["bits_flipped_min"] == 16
+
+
+def test_energy_fails_without_q(tmp_path, capsys):
+    columns = energy_record(7, lambda time: np.full_like(time, -0.1e-3))
+    del columns["v(q7)"]
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "energy", "--file", path, "--vdd", VDD)
 
 
 def test_energy_fails_with_too_few_cycles(tmp_path, capsys):

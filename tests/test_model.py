@@ -138,3 +138,14 @@ def test_front_end_keeps_the_far_column_only():
 
 def test_written_word_is_read_from_the_stimulus():
     assert bench.written_word() == 0x5555
+
+
+def test_start_state_takes_the_branch_of_the_far_column_view():
+    extracted = bench.start_state(True)
+    schematic = bench.start_state(False)
+    assert any("xfar.xdata_xcell0_q" in line for line in extracted)
+    assert not any("xfar.xdata.xcell0.q" in line for line in extracted)
+    assert any("xfar.xdata.xcell0.q" in line for line in schematic)
+    assert not any("xfar.xdata_xcell0_q" in line for line in schematic)
+    assert not any(line.split()[0].lower() in (".if", ".else", ".endif") for line in extracted + schematic)
+    assert any("xdut.xctl." in line for line in extracted) and any("xdut.xctl." in line for line in schematic)

@@ -10,7 +10,7 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=WL}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {pull-down, off} 1680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=QB}

@@ -32,9 +32,9 @@ T {weak, so the trip sits high} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNTR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=FSLOW}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {pulls the detector low as soon as precharge has FS back up, because READY waits for it} 1280 40 0 0 0.2 0.2 {}
+T {pulls the detector low once precharge has FS back up, because READY waits for it} 1280 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=FSLOW}
@@ -59,12 +59,12 @@ C {lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 480 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPFS l=0.13u w=10.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPFS l=0.13u w=6.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 200 0 0 {name=l34 sig_type=std_logic lab=FSETB}
 C {lab_pin.sym} 820 230 0 0 {name=l35 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 820 200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {lifts 16 tails, 32 decoupling gates and the wire, about 110 fF, in about 60 ps} 880 240 0 0 0.2 0.2 {}
+T {lifts 16 tails, 32 decoupling gates and the wire} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=PREB}
@@ -83,3 +83,9 @@ C {lab_pin.sym} 1980 200 0 0 {name=l46 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2020 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {SET reset once precharge is back on} 2080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNTF l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l90 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 1180 400 0 0 {name=l91 sig_type=std_logic lab=FS}
+C {lab_pin.sym} 1220 430 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l93 sig_type=std_logic lab=VSS}
+T {in series with MNTR, so the reset waits for FS and never fights the detector's pull-up} 1280 440 0 0 0.2 0.2 {}

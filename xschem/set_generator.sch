@@ -41,19 +41,19 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {drives the word-line-off pull-down} 1680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNA0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNA0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {copy of the cell's access device, 2 fingers on a shared drain to keep FS light} 2080 40 0 0 0.2 0.2 {}
+T {copy of the cell's access device, 2 fingers of 0.15 um on a shared drain to keep FS light} 2080 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MND0 l=0.13u w=1.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=s0}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {copy of the cell's pull-down, gate held high as a stored 1} 80 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNA1 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNA1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l29 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=s1}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {pull-down copy} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNA2 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNA2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=s2}

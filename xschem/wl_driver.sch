@@ -10,39 +10,39 @@ C {ipin.sym} -300 -170 0 0 {name=p2 lab=PB}
 C {opin.sym} -300 -140 0 0 {name=p3 lab=WL}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1a l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {NAND of the two predecoded lines} 80 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1b l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {NAND pull-up} 480 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN1a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN1a l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {two in series, so twice the inverter width} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN1b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN1b l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NAND pull-down} 1280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {17 access gates, 16 set-generator stacks and the row wire} 1680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {ends the word line, about 30 fF} 2080 40 0 0 0.2 0.2 {}
+T {ends the word line, about 20 fF with the narrow access gates} 2080 40 0 0 0.2 0.2 {}

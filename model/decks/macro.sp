@@ -8,6 +8,7 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
+.param far_view_schematic=0
 .include "@ROOT@/benches/generated/macro_start.inc"
 
 * every Q starts at the inverse of the word written

@@ -21,11 +21,13 @@ Leaf cells are xschem schematics in xschem/, the levels above them are SPICE in 
 
 ## Drawn core
 
-The far column (bit 15 with its 16 cells, precharge, sense amplifier, output latch and write driver) and the replica column (16 dummy cells, 16 set generators and the fast set) are drawn by one Magic script, layout/column_far.tcl, on a 2.21 by 2.63 um cell under the ordinary logic rules. The core is 17.2 by 66.3 um. `signoff run signoff/far_column.toml` checks it with the kit's KLayout DRC deck and LVS, and every macro bench simulates its capacitance extraction in place of the schematic column.
+The far column (bit 15 with its 16 cells, precharge, sense amplifier, output latch and write driver) and the replica column (16 dummy cells, 16 set generators and the fast set) are drawn by one Magic script, layout/column_far.tcl, on a 2.21 by 2.63 um cell under the ordinary logic rules. The core is 17.7 by 70.3 um, with its supplies on Metal4 straps pinned at both ends. `signoff run signoff/far_column.toml` checks it with the kit's KLayout DRC deck and LVS, and every macro bench simulates its capacitance extraction in place of the schematic column.
 
 <img src="doc/plots/column_far.png" width="190" alt="Drawn far column and replica column">
 
 ## Results
+
+The read path has since had its second cut (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control), and the core was redrawn. These circuits have not yet had a whole CI run. Their figures so far come from `signoff sim` runs with the extracted far column: read energy 2.23 pJ at tt (2.07 pJ before the latch and tails were widened for speed), access 1.32 to 1.38 ns at tt and 2.18 to 2.20 ns at ss_cold, split at least 402 mV over 25 samples at tt, and SIGNOFF PASS for signoff/far_column.toml. Read energy is still missed. The table below is the CI run of the first cut.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every specification row, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 94e90e7 in a clean clone: one whole `signoff run` of each configuration. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split row met at tt, ss_cold and ff_hot, extracted).
 
@@ -66,8 +68,10 @@ rtl/unaset_port.sv gives the SoC one request per rising clock edge and read data
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts (FLOW_HOME), and the IHP SG13G2 PDK under PDK_ROOT.
 
 ```
-make        # netlists and the pattern bench at tt
+make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
+
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and takes about 200 CPU-minutes.
 
 Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
