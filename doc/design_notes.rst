@@ -7,7 +7,7 @@ Cell NMOS length
    Longer cell NMOS devices leaked more, not less (ff_hot, W = 0.2 um: 0.87 nA at L = 0.13 um, 7.8 nA at L = 0.35 um, benches/ioff.sp). Every cell NMOS is at minimum length. The cell leaks 4.39 nA per bit at ff_hot (leakage bench).
 
 Sense amplifier offset
-   An input pair of 0.5 um2 gave about 11 mV sigma with sources on the bitlines, because the kit's beta and length mismatch add to the threshold term. The offset bench now drives the amplifier from precharged bitlines that float once PREB rises, with the trial split coupled in through 2 fF on each side, so the charge that the latch draws from the bitlines at SET is part of the figure. Measured that way, the 3.0/0.25 um pair (0.75 um2) gave 5.8 to 6.3 mV sigma over the five corners, so it could shrink to save read energy. The pair is now 1.8/0.25 um (0.45 um2) with 0.7/0.25 um loads, which gave 7.5 to 8.3 mV sigma at the five corners with a 1 um tail (offset bench, 30 samples a corner, schematic, ``signoff sim``). The tail is now 1.4 um, and the CI run gives the figure of record.
+   An input pair of 0.5 um2 gave about 11 mV sigma with sources on the bitlines, because the kit's beta and length mismatch add to the threshold term. The offset bench now drives the amplifier from precharged bitlines that float once PREB rises, with the trial split coupled in through 2 fF on each side, so the charge that the latch draws from the bitlines at SET is part of the figure. Measured that way, the 3.0/0.25 um pair (0.75 um2) gave 5.8 to 6.3 mV sigma over the five corners, so it could shrink to save read energy. The pair is now 1.8/0.25 um (0.45 um2) with 0.7/0.25 um loads, which gave 7.5 to 8.3 mV sigma at the five corners with a 1 um tail. With the 1.4 um tail of record it gives 9.5 to 9.7 mV (offset bench, 30 samples a corner, schematic, ``signoff sim``), above the 9 mV design target and within the 12 mV limit.
 
 SET load
    The SET line carries 16 tails and 32 decoupling gates and, in the drawn column, 22 fF of wiring. It was about 110 fF with 2 um tails and 0.5 um decoupling devices. The tails are now 1.4 um and the decoupling devices 0.4 um, and the fast-set PMOS went from 10 to 6 um with them. A 1 um tail saved 12 fJ more but left the SET to Q stage 100 ps slower on the extracted column.
@@ -53,7 +53,7 @@ Read energy
       * - Fast-set PMOS 6 um, Q driver 0.6/0.3 um
         - 1.932
 
-   The extracted far column adds about 0.16 pJ, mostly the wiring of FS (36 fF, full swing every cycle), SET (22 fF), WLF (19 fF) and bitline 15, which the schematic core does not carry. With the extracted column the energy bench gave 2.132 pJ after the word-line driver step and 2.107 pJ after the fast-set and Q-driver step. That circuit read 12% slower than the first cut at tt (1.398 against 1.25 ns at -40 C), mostly from SET to Q15 (423 ps against 295 ps), because the drawn output latch's inner nodes carry about 2 fF of wiring each. A cycle-latch and start path narrowed by a third saved 41 fJ (2.066 pJ). We gave part of that back for speed: the latch gates at 0.45 um, the input inverters' PMOS at 0.5 um, the Q driver at 0.8/0.4 um and the tails at 1.4 um brought the access to 1.316 ns at tt and 2.195 ns at ss_cold, within 6% of the first cut, at 2.226 pJ with the first-cut start path. The narrowed start path is kept in the circuit of record, and the CI run gives its figure. A stronger word-line driver pull-down, to end the word line sooner, cost 15 fJ more than it saved. An AOI set-reset latch cut one gate from the set path but made the reset path 63 ps slower, so it was not kept.
+   The extracted far column adds about 0.16 pJ, mostly the wiring of FS (36 fF, full swing every cycle), SET (22 fF), WLF (19 fF) and bitline 15, which the schematic core does not carry. With the extracted column the energy bench gave 2.132 pJ after the word-line driver step and 2.107 pJ after the fast-set and Q-driver step. That circuit read 12% slower than the first cut at tt (1.398 against 1.25 ns at -40 C), mostly from SET to Q15 (423 ps against 295 ps), because the drawn output latch's inner nodes carry about 2 fF of wiring each. A cycle-latch and start path narrowed by a third saved 41 fJ (2.066 pJ). We gave part of that back for speed: the latch gates at 0.45 um, the input inverters' PMOS at 0.5 um, the Q driver at 0.8/0.4 um and the tails at 1.4 um brought the access to 1.316 ns at tt and 2.195 ns at ss_cold, within 6% of the first cut, at 2.226 pJ with the first-cut start path. The narrowed start path is kept, and the circuit of record reads 2.190 pJ (energy bench at tt, extracted far column, ``signoff sim``). A stronger word-line driver pull-down, to end the word line sooner, cost 15 fJ more than it saved. An AOI set-reset latch cut one gate from the set path but made the reset path 63 ps slower, so it was not kept.
 
    The row stays open (read_energy in signoff/pending). The next levers are the FS and SET wiring of the drawn replica column, whose full swing every cycle costs about 0.08 pJ, and the detector, which trips only when FS is near 0.25 V, so the word line stays on for 470 ps at its far end and the falling bitline reaches about 0.1 V. A single FS lane was drawn and extracted at 46 fF against 36 fF, because the Metal1 jogs from the stacks cost more than the second Metal2 lane.
 

@@ -27,7 +27,7 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-The read path has since had its second cut (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control), and the core was redrawn. These circuits have not yet had a whole CI run. Their figures so far come from `signoff sim` runs with the extracted far column: read energy 2.23 pJ at tt (2.07 pJ before the latch and tails were widened for speed), access 1.32 to 1.38 ns at tt and 2.18 to 2.20 ns at ss_cold, split at least 402 mV over 25 samples at tt, and SIGNOFF PASS for signoff/far_column.toml. Read energy is still missed. The table below is the CI run of the first cut.
+The read path has since had its second cut (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control), and the core was redrawn. These circuits have not yet had a whole CI run. Their figures so far come from `signoff sim` runs with the extracted far column: read energy 2.19 pJ at tt, access 1.32 to 1.38 ns at tt and 2.18 to 2.20 ns at ss_cold (before the start path was narrowed), 0.89 to 0.97 ns at ff_hot, the checkerboard pattern 512 bits and start-up 16 bits at all five corners, offset 9.5 to 9.7 mV sigma (schematic), split at least 402 mV over 25 samples at tt, and SIGNOFF PASS for signoff/far_column.toml. Read energy is still missed. The table below is the CI run of the first cut.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every specification row, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 94e90e7 in a clean clone: one whole `signoff run` of each configuration. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split row met at tt, ss_cold and ff_hot, extracted).
 
