@@ -5,7 +5,8 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-.option method=gear klu
+* the operating point at ss_cold and -40 C runs out of the default 100 Newton iterations in gmin stepping
+.option method=gear klu itl1=500 itl6=200
 * far column start state by its schematic names where far_view_schematic = 1
 .param far_view_schematic=0
 .include benches/generated/macro_start.inc

@@ -19,18 +19,18 @@ set setgen_mnf 0.6
 # Sense amplifier sizes, um; the tail is drawn as two fingers
 set sense_pair 1.8
 set sense_load 0.7
-set sense_tail 1.4
-set sense_decouple 0.4
+set sense_tail 0.7
+set sense_decouple 0.3
 
 # Precharge sizes, um
-set precharge_pull_up 0.45
+set precharge_pull_up 0.35
 set precharge_equalizer 0.2
 
 # Output latch sizes, um
 set latch_inverter_n 0.15
 set latch_inverter_p 0.5
-set latch_nand_n 0.45
-set latch_nand_p 0.45
+set latch_nand_n 0.3
+set latch_nand_p 0.3
 set latch_hold_n 0.45
 set latch_hold_p 0.45
 set latch_driver_n 0.4
@@ -703,7 +703,8 @@ pin PREB m1 0.30 $preb_y
 # the cross-coupling wires differ.
 set set_lane [expr {$lane(setgen_set) - $data_x}]
 set decouple_top [expr {$precharge_bottom - 0.76}]
-set decouple_bottom [expr {$decouple_top - $sense_decouple}]
+# the SET contact above the decoupling devices keeps the spacing of a 0.4 um device
+set decouple_bottom [expr {$decouple_top - max(0.4, $sense_decouple)}]
 set latch_p_top [expr {$decouple_bottom - 0.54}]
 set latch_p_bottom [expr {$latch_p_top - $sense_load}]
 set upper_y [expr {$latch_p_bottom - 0.23}]

@@ -33,46 +33,46 @@ C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=SLBN}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=SLB}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {read gate, so a write's sense nodes never reach the latch} 50 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=SLBN}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=SETN}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 170 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 300 200 0 0 {name=l22 lab=RD}
 C {lab_pin.sym} 340 230 0 0 {name=l23 lab=SETN}
 C {lab_pin.sym} 340 200 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MN3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two in series} 690 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 170 0 0 {name=l25 lab=SETN}
 C {lab_pin.sym} 620 200 0 0 {name=l26 lab=SLBN}
 C {lab_pin.sym} 660 230 0 0 {name=l27 lab=n3}
 C {lab_pin.sym} 660 200 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 0 {name=l29 lab=n3}
 C {lab_pin.sym} 940 200 0 0 {name=l30 lab=RD}
 C {lab_pin.sym} 980 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as MP3} 50 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=SLN}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=RSTN}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MP6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MP6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 300 400 0 0 {name=l38 lab=RD}
 C {lab_pin.sym} 340 430 0 0 {name=l39 lab=RSTN}
 C {lab_pin.sym} 340 400 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MN5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two in series} 690 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 370 0 0 {name=l41 lab=RSTN}
 C {lab_pin.sym} 620 400 0 0 {name=l42 lab=SLN}
 C {lab_pin.sym} 660 430 0 0 {name=l43 lab=n5}
 C {lab_pin.sym} 660 400 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MN6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 0 {name=l45 lab=n5}
 C {lab_pin.sym} 940 400 0 0 {name=l46 lab=RD}
 C {lab_pin.sym} 980 430 0 0 {name=l47 lab=VSS}

@@ -24,8 +24,8 @@ C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=SLB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=SL}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 1.4 um; SET charges 16 of them every read, and 1 um cost 100 ps of access} 690 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 0.7 um: SET charges 16 of them every read, and 1.4 um read no faster} 690 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=SET}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=VSS}
@@ -42,13 +42,13 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=SL}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=SLB}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {decoupling, small gate on SET, off before the latch swings} 370 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 170 0 0 {name=l21 lab=BL}
 C {lab_pin.sym} 300 200 0 0 {name=l22 lab=SET}
 C {lab_pin.sym} 340 230 0 0 {name=l23 lab=SL}
 C {lab_pin.sym} 340 200 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=M7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {decoupling, same as M6} 690 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 170 0 0 {name=l25 lab=BLB}
 C {lab_pin.sym} 620 200 0 0 {name=l26 lab=SET}
