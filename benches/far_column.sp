@@ -137,17 +137,18 @@ Xw14 bl14 blb14 0 column_wires
 .ic v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
 
-* tail threshold at this corner: gate voltage for 100 nA per square on a lone tail device
-Xvt vtd vtg 0 0 sg13_lv_nmos w=1.5u l=0.13u
+* tail threshold at this corner: gate voltage for 100 nA per square on a lone finger of the tail (0.35/0.13 um)
+Xvt vtd vtg 0 0 sg13_lv_nmos w=0.35u l=0.13u
 Vvtd vtd 0 {vdd}
 Vvtg vtg 0 0
 
 .control
 save v(bl) v(blb) v(set) v(fs) v(xfar.xreplica.xfast.fsetb) v(wl15) v(fslow) i(vvtd)
-tran 10p 4n
+* SET crosses half the supply by 1.85 ns at the slowest corner and sample, so the record ends at 2.6 ns
+tran 10p 2.6n
 let fastset = v(xfar.xreplica.xfast.fsetb)
 dc vvtg 0 1 1m
-meas dc tailvt when i(vvtd)=-1.154e-6
+meas dc tailvt when i(vvtd)=-0.2692e-6
 setplot tran1
 let tailvt_col = v(set)*0 + dc1.tailvt
 set wr_singlescale

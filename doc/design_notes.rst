@@ -55,7 +55,44 @@ Read energy
 
    The extracted far column adds about 0.16 pJ, mostly the wiring of FS (36 fF, full swing every cycle), SET (22 fF), WLF (19 fF) and bitline 15, which the schematic core does not carry. With the extracted column the energy bench gave 2.132 pJ after the word-line driver step and 2.107 pJ after the fast-set and Q-driver step. That circuit read 12% slower than the first cut at tt (1.398 against 1.25 ns at -40 C), mostly from SET to Q15 (423 ps against 295 ps), because the drawn output latch's inner nodes carry about 2 fF of wiring each. A cycle-latch and start path narrowed by a third saved 41 fJ (2.066 pJ). We gave part of that back for speed: the latch gates at 0.45 um, the input inverters' PMOS at 0.5 um, the Q driver at 0.8/0.4 um and the tails at 1.4 um brought the access to 1.316 ns at tt and 2.195 ns at ss_cold, within 6% of the first cut, at 2.226 pJ with the first-cut start path. The narrowed start path is kept, and the circuit of record reads 2.190 pJ (energy bench at tt, extracted far column, ``signoff sim``). A stronger word-line driver pull-down, to end the word line sooner, cost 15 fJ more than it saved. An AOI set-reset latch cut one gate from the set path but made the reset path 63 ps slower, so it was not kept.
 
-   The row stays open (read_energy in signoff/pending). The next levers are the FS and SET wiring of the drawn replica column, whose full swing every cycle costs about 0.08 pJ, and the detector, which trips only when FS is near 0.25 V, so the word line stays on for 470 ps at its far end and the falling bitline reaches about 0.1 V. A single FS lane was drawn and extracted at 46 fF against 36 fF, because the Metal1 jogs from the stacks cost more than the second Metal2 lane.
+   A third round was measured on the extracted far column (energy bench at tt, ``signoff sim``), each step with a probe run of one read at tt and the access bench at ss_cold, because the drawn output latch proved slower than its schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - pJ a read, extracted far column
+        - Kept
+      * - Circuit of the second cut
+        - 2.190
+        - yes
+      * - Read gates and set-reset pair 0.3 um, input inverters' PMOS 0.35 um, Q driver 0.6/0.3 um, tail 0.7 um, decoupling 0.3 um
+        - 2.038
+        - no: the last Q 62 ps later at tt
+      * - The same with the input inverters and Q driver as before
+        - 2.060
+        - no: with the next step, access at ss_cold 2.306 ns, 11% over the first cut
+      * - And the precharge pull-ups at 0.35 um, the PREB driver at 3.0/1.5 um
+        - 2.046
+        - no, as above
+      * - Read gates back at 0.45 um, set-reset pair at 0.3 um
+        - 2.071
+        - no: access at ss_cold 2.285 ns, 3 ps inside the 10% bound
+      * - Set-reset pair back at 0.45 um, read gates at 0.3 um
+        - 2.086
+        - yes: access at ss_cold 2.254 ns (+8.4%)
+
+   The tail at 0.7 um and the decoupling devices at 0.3 um read no slower on the schematic (the last Q 2 ps later and 3 ps sooner), and the offset bench at tt gave 9.62 mV sigma with both. On the drawn column the set-reset pair at 0.3 um put 35 ps on the last Q (SL to RSTN, RSTN to HOLDB and HOLDB to Q), against 3 ps on the schematic, because each inner node of the drawn latch carries about 2 fF of wiring.
+
+   Trials that cost more than they saved, on the same benches:
+
+   - Replica stacks of 0.45/1.5 um and 0.6/2.0 um in place of 0.3/1.0 um (schematic core): 2.020 and 2.029 pJ against 2.011 pJ, and FS crossed 0.6 V 8 ps later, not sooner, because the stacks' drains on FS (48 of them) grow with the devices, and only one row pulls. Stacks of 0.2/0.7 um saved 7 fJ (extracted) and put SET 18 ps later.
+   - A faster word-line end (WLEN pull-down 2.4 um, the NAND3's WLEN PMOS 2.0 um): 2.046 pJ against 2.038 pJ. The end path from the detector to the far end of the word line falling is 263 ps at tt (66 ps to WLEN, 62 to PB, 36 to PL, 41 to WLB and 49 to the word line), and speeding one stage saves less bitline charge than its larger gates draw.
+   - The fast-set PMOS at 4 um with a lighter FSETB NAND: 2.033 pJ against 2.046 pJ, with SET 16 ps later, the last Q 24 ps later and a Metal1 spacing error in the fast set's drawing; not kept.
+   - A latch pair of 1.5/0.25 um with loads of 0.6/0.25 um: Magic's extraction of the drawn column had not finished after 20 minutes and was stopped, so this step was not measured.
+   - A longer cell access device: the kit's NMOS of 0.15 um width gives 22% less current at L=0.2 um and 33% less at 0.26 um than at 0.13 um (single device at tt, 1.2 V on the gate, 0.6 V on the drain), while its off-current at ff_hot rises with length (ioff bench, in the bit cell's schematic), so it was not tried in the macro.
+
+   The row stays open (read_energy in signoff/pending) at 2.086 pJ, the best figure that keeps the access within 10% of the first cut's at every corner. In a read at tt on the extracted column, the falling bitline is at 0.41 V when SET crosses half the supply and at 0.09 V when the word line has fallen at its far end, so every bitline and FS still swing fully: the detector needs about 0.8 V of FS droop before its output crosses half the supply, and the end path then takes 263 ps. The cuts left (smaller latch pair, narrower Q driver, the fast set) each trade access or offset for tens of fJ, and the 2 pJ limit needs a word line that ends before the bitline has fallen by half, which the detector and decoder of this scheme do not give.
 
 Gate-input sense amplifier
    The plan's second cut put the bitlines on the gates of a latch-type amplifier (input pair under a cross-coupled latch whose small nodes are precharged high), to take the 15 fF sense nodes off the bitlines. We built it and ran it in the offset bench from floating bitlines (30 samples, tt, schematic), and it does not reach the offset limit at an energy that pays. The first try (pair 1.5/0.3 um, latch NMOS 0.8/0.2 um, PMOS 0.5/0.2 um) gave 20 mV sigma. Its nominal offset was -45 mV until the output latch's input devices were moved next to ground, because a NAND input whose source sits on a floating stack node loads SL and SLB by the stored bit. The precharge devices on SET fought the tail during the SET edge and added about 10 mV, so they moved to PREB. With the kit's mismatch switched off device by device (mm_ok=0), the latch NMOS alone gave 12.9 mV and the input pair 4.8 mV. The bitlines sit at the supply, so the pair runs at a large overdrive and hands the latch almost no gain before the latch NMOS conduct. The pair's gate charge also halves the split on floating bitlines while the latch decides (-9.7 mV became -4.3 mV). The best point, 10.5 mV, needed 1.6 um2 a pair device and 0.48 um2 a latch device, which puts about 13 fF on each bitline. A small version saved 0.20 pJ a read on the schematic core (2.50 to 2.30 pJ) but had 21 mV sigma, and a two-stage version with a NOR latch behind the pair gave 48 mV. We kept the first cut's decoupled latch, whose latch pair sees the split directly, and made it smaller instead (Read energy below).
@@ -89,6 +126,12 @@ Early request lost, then repeated
 
 Operating point at ss_cold
    After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them. The pattern bench's operating point at ss_cold still converges only through ngspice's transient fallback after gmin stepping fails, which signoff notes in every run. The start state fixes the control's latches and every cell there, and the pattern reads all 512 bits right at ss_cold.
+
+Access bench operating point at ss_cold
+   The CI run of commit 6b75e00 failed: the access bench at ss_cold and -40 C found no operating point ('timestep too small' at the initial time point after gmin and source stepping failed, every node NaN), so its ten rows had no value at that corner. Run by hand on the same deck, gmin stepping completed once the Newton iteration limits were raised, and also with a 1e12 Ohm shunt on every node; without KLU it converged as well. The access deck now sets itl1=500 and itl6=200 and keeps KLU and the circuit as they are.
+
+Decoupling devices at 0.3 um
+   The first drawing with 0.3 um decoupling devices failed DRC (Metal1 space, 0.14 um against 0.18 um) between the via pads on their contacts and the SET wire above them, because the pads sit at the middle of the narrower device. The drawing now leaves the height of a 0.4 um device there, whatever the width.
 
 Net names differ only in case
    The request latch's inner node n3 shorted to the cycle latch node N3, because SPICE names are not case-sensitive, and every cycle ended as soon as it started. Internal nodes of the control now have distinct names, and MPCWb and MPCWB failed the same way as devices.

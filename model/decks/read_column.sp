@@ -30,8 +30,8 @@ Xwctl 0 set preb 0 rd 0 0 0 0 0 0 0 0 control_wires
 * start state: row 15 holds the word, every Q its inverse
 @STATES@
 
-* tail threshold at this corner: gate voltage for 100 nA per square on a lone tail device
-Xvt vtd vtg 0 0 sg13_lv_nmos w=1.5u l=0.13u
+* tail threshold at this corner: gate voltage for 100 nA per square on a lone finger of the tail (0.35/0.13 um)
+Xvt vtd vtg 0 0 sg13_lv_nmos w=0.35u l=0.13u
 Vvtd vtd 0 {vdd}
 Vvtg vtg 0 0
 
@@ -42,7 +42,7 @@ save v(wl15) v(fs) v(fslow) v(set) v(bl15) v(blb15) @QS@ i(vvtd)
 tran 10p 4n
 wrdata read_column.txt v(wl15) v(fs) v(fslow) v(set) v(bl15) v(blb15) @QS@
 dc vvtg 0 1 5m
-meas dc tailvt when i(vvtd)=-1.154e-6
+meas dc tailvt when i(vvtd)=-0.2692e-6
 print tailvt
 quit
 .endc
