@@ -154,7 +154,7 @@ Host port pins and placement threads
 Drawn core
 ----------
 
-The far column and replica column were redrawn with the second-cut cells (layout/column_far.tcl, 17.7 by 70.3 um, 1245 um2). ``signoff run signoff/far_column.toml`` gives SIGNOFF PASS on the final script: zero DRC errors in the kit's KLayout deck, LVS match of 433 devices and 30 ports, split at least 416 mV at tt, ss_cold and ff_hot (extracted), and the planted dummy-tie fault caught by LVS.
+The far column and replica column were redrawn with the second-cut cells (layout/column_far.tcl, 17.7 by 69.0 um, 1233 um2 as signoff measures it, after the third round of read-path cuts). ``signoff run signoff/far_column.toml`` gives SIGNOFF PASS on the final script: zero DRC errors in the kit's KLayout deck, LVS match of 433 devices and 30 ports, split at least 418 mV at tt, ss_cold and ff_hot (extracted, CI run of 30973dd), and the planted dummy-tie fault caught by LVS.
 
 .. list-table::
    :header-rows: 1
@@ -413,6 +413,10 @@ The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a
 
 Bench run time
 --------------
+
+The CI run of commit 30973dd (clean clone, 8 cores, a low-priority ``make`` on another clone beside it) took 226.8 CPU-minutes by ``time`` (13,537 s user and 72 s system, 32.5 minutes of wall time), and the run of 1f0f6ab, alone on the machine, 220.4 CPU-minutes. Both miss the 200 CPU-minutes that CI may spend. The spans of the run folders in the 30973dd run, in CPU-minutes with the longest run: pattern 85.2 (5 runs, 21.4), access 66.8 (10, 7.6), split 40.7 (125, 0.9), offset 11.6 (150, 0.1), startup 8.7 (5, 1.9), energy 3.3, the long-pull-down fault's leakage run 2.1, leakage 2.0, far column 1.4 (3 runs), snm under 0.1. Against the first cut's run below, the pattern bench costs more since its largest step went from 100 to 50 ps (sf_cold, Simulator settings), the access bench since its ss_cold runs now converge and run to the end, and every macro and split run since the drawn column has more wiring to solve. The split record was cut from 4 to 2.6 ns in 30973dd (47.1 to 40.7 CPU-minutes). A single split run takes 17.7 s alone on the machine and about 35 s with eight beside it, so the CPU figure of a run on 8 cores is inflated by the sharing, and a 2-core machine would spend less; that was not measured. The next cuts would be the pattern bench's step, which the sf_cold run holds at 50 ps, and the access bench's 20 ps step.
+
+The older runs:
 
 CPU time of each bench in the CI run (``.ci/run``) of commit 94e90e7 in a clean clone on 8 cores, summed over its runs. Each ngspice run uses one thread, and the times are the spans of the run folders, so they include the slowing of eight runs sharing the machine. The whole CI run took 163 CPU-minutes by ``time`` (9,721 s user and 59 s system, 23 minutes of wall time), within the 200 CPU-minutes that CI may spend.
 

@@ -21,43 +21,42 @@ Leaf cells are xschem schematics in xschem/, the levels above them are SPICE in 
 
 ## Drawn core
 
-The far column (bit 15 with its 16 cells, precharge, sense amplifier, output latch and write driver) and the replica column (16 dummy cells, 16 set generators and the fast set) are drawn by one Magic script, layout/column_far.tcl, on a 2.21 by 2.63 um cell under the ordinary logic rules. The core is 17.7 by 70.3 um, with its supplies on Metal4 straps pinned at both ends. `signoff run signoff/far_column.toml` checks it with the kit's KLayout DRC deck and LVS, and every macro bench simulates its capacitance extraction in place of the schematic column.
+The far column (bit 15 with its 16 cells, precharge, sense amplifier, output latch and write driver) and the replica column (16 dummy cells, 16 set generators and the fast set) are drawn by one Magic script, layout/column_far.tcl, on a 2.21 by 2.63 um cell under the ordinary logic rules. The core is 17.7 by 69.0 um, with its supplies on Metal4 straps pinned at both ends. `signoff run signoff/far_column.toml` checks it with the kit's KLayout DRC deck and LVS, and every macro bench simulates its capacitance extraction in place of the schematic column.
 
 <img src="doc/plots/column_far.png" width="190" alt="Drawn far column and replica column">
 
 ## Results
 
-The read path has since had its second cut (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control), and the core was redrawn. These circuits have not yet had a whole CI run. Their figures so far come from `signoff sim` runs with the extracted far column: read energy 2.19 pJ at tt, access 1.32 to 1.38 ns at tt and 2.18 to 2.20 ns at ss_cold (before the start path was narrowed), 0.89 to 0.97 ns at ff_hot, the checkerboard pattern 512 bits and start-up 16 bits at all five corners, offset 9.5 to 9.7 mV sigma (schematic), split at least 402 mV over 25 samples at tt, and SIGNOFF PASS for signoff/far_column.toml. Read energy is still missed. The table below is the CI run of the first cut.
-
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every specification row, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 94e90e7 in a clean clone: one whole `signoff run` of each configuration. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads. signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split row met at tt, ss_cold and ff_hot, extracted).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the model, the plots and what changed from the 1986 design; its row table is still that of the first cut (commit 94e90e7). Every figure below comes from the CI run (`.ci/run`) of commit 30973dd in a clean clone: one whole `signoff run` of each configuration, with the second cut of the read path (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control) and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match of 433 devices, split at least 418 mV at tt, ss_cold and ff_hot, extracted).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 512 bits | 512 bits | 512 bits | tt | macro, far column extracted | met |
 | pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | macro, far column extracted | met |
-| access | at most 5 ns | 1.25 ns at -40 C, 1.31 ns at 105 C | 2.08 ns | ss_cold, -40 C | macro, far column extracted | met |
-| access_stretch | under 3.5 ns, printed only | as access | 2.08 ns | ss_cold, -40 C | macro, far column extracted | met |
-| split | at least 80 mV, worst of 25 samples | 429 mV | 355 mV | sf_cold | row, far column extracted | met at every corner (355 to 548 mV over corners and samples) |
-| offset | at most 12 mV sigma | 7.49 mV | 7.63 mV (30 samples) | ff_hot | schematic | met at every corner |
-| read_snm | at least 120 mV | 244 mV | 178 mV | fs_hot | schematic | met at every corner |
-| leakage | at most 10 nA per bit | not run | 4.39 nA | ff_hot | schematic | met |
-| read_energy | at most 2 pJ | 2.62 pJ | 2.62 pJ | tt | macro, far column extracted | missed, see the design notes |
+| access | at most 5 ns | 1.34 ns at -40 C, 1.41 ns at 105 C | 2.25 ns | ss_cold, -40 C | macro, far column extracted | met |
+| access_stretch | under 3.5 ns, printed only | as access | 2.25 ns | ss_cold, -40 C | macro, far column extracted | met |
+| split | at least 80 mV, worst of 25 samples | | 341 mV | sf_cold | row, far column extracted | met at every corner (341 to 572 mV over corners and samples) |
+| offset | at most 12 mV sigma | | 10.05 mV (30 samples) | fs_hot | schematic | met at every corner (9.64 to 10.05 mV) |
+| read_snm | at least 120 mV | | 194 mV | fs_hot | schematic | met at every corner |
+| leakage | at most 10 nA per bit | not run | 4.43 nA | ff_hot | schematic | met |
+| read_energy | at most 2 pJ | 2.09 pJ | 2.09 pJ | tt | macro, far column extracted | missed, see the design notes |
 | startup | 16 bits | 16 bits | 16 bits | every corner | macro, far column extracted | met |
-| model_agreement | at most 10% | 1.6% | 1.6% | tt | model against the macro, far column extracted | met |
+| model_agreement | at most 10% | 2.1% | 2.1% | tt | model against the macro, far column extracted | met |
 | logic_bench | 0 failures | 0 | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | 0 | RTL | Icarus | met |
 | flow_setup | at least 0 ns | | 0.046 ns | slow corner | routed host port | met |
 | flow_hold | at least 0 ns | | 0.125 ns | fast corner | routed host port | met |
 | flow_violations | 0 | | 0 | | routed host port | met |
-| precharge_after_word_line | at least 0 ps | 736 ps at -40 C | 474 ps | ff_hot, -40 C | macro, far column extracted | met |
+| precharge_after_word_line | at least 0 ps | | 551 ps | ff_hot, -40 C | macro, far column extracted | met |
 | early_read | 112 bits | 112 bits | 112 bits | every corner | macro, far column extracted | met |
-| ready_in_cycle | at most 4.7 ns | 2.65 ns at -40 C, 2.88 ns at 105 C | 4.37 ns | ss_cold, 105 C | macro, far column extracted | met |
-| word_line_end | at most 450 ps | 242 ps at -40 C, 251 ps at 105 C | 385 ps | ss_cold, 105 C | macro, far column extracted | met |
+| ready_in_cycle | at most 4.7 ns | | 4.59 ns | ss_cold, 105 C | macro, far column extracted | met |
+| word_line_end | at most 450 ps | | 257 ps | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
+| write_holds_q | 0 bits | 0 | 0 | every corner | macro, far column extracted | met |
 
-The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. That run took 163 CPU-minutes (23 minutes on 8 cores), within the 200 CPU-minutes that CI may spend. The CI run of the next commit (96f8ec7), with the same circuits and benches, took 194.5 CPU-minutes (28 minutes), every bench 10 to 44% slower, so the margin to the budget depends on the machine. The read energy is the one open row in signoff/pending. The design notes hold the stage table, the energy breakdown, the crossings, the model records, the settings checks and the CPU time of every bench.
+The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row (11.4 nA), the cell's access and pull-down widths swapped by the read SNM row (60.7 mV), the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. The access grew by 7.5% at tt and 8.3% at ss_cold against the first cut. That run took 226.8 CPU-minutes by `time` (32.5 minutes on 8 cores, with a `make` on another clone running at low priority beside it); the run of the commit before, alone on the machine, took 220.4 CPU-minutes. Both are over the 200 CPU-minutes that CI may spend, so the budget is missed (design notes, Bench run time). The read energy is the one open row in signoff/pending, at 2.09 pJ against 2 pJ; the attempts that cost more than they saved are in the design notes (Read energy).
 
-`signoff run --release` was tried on the same clean clone of 94e90e7. For signoff/far_column.toml it gives SIGNOFF PASS. For signoff/unaset.toml it gives SIGNOFF FAIL, because a release allows no open row and the read energy (2.62 pJ at tt against 2 pJ) is still missed. Every other row was met again with the same figures, and the three planted faults of that configuration were caught, so unaset is not released.
+`signoff run --release` was not run on 30973dd: a release allows no open row, and the read energy is open, so unaset is not released. On the first cut (94e90e7) it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml for the same reason.
 
 ## Host port
 
@@ -72,6 +71,6 @@ make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and takes about 200 CPU-minutes.
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 220 to 227 CPU-minutes in the last two CI runs on 8 cores.
 
 Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
