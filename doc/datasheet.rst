@@ -62,7 +62,7 @@ The figures hold at every corner of the table below. The benches drive every inp
 Specification rows
 ------------------
 
-The table below is the first cut's. The second cut of the read path and the redrawn core were run in CI on commit 30973dd, and the README's results table gives those figures (read energy 2.09 pJ at tt, still missed; access 2.25 ns at ss_cold; offset 10.05 mV sigma; split at least 341 mV). Every figure below comes from the CI run (``.ci/run``) of commit 94e90e7 in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic").
+The table below is the first cut's. The second cut of the read path and the redrawn core were run in CI on commit 30973dd, and the README's results table gives those figures (macro with the far column extracted: read energy 2.09 pJ at tt, still missed, and access 2.25 ns at ss_cold; split at least 341 mV on the extracted far column; offset 10.05 mV sigma on the schematic). Every figure below comes from the CI run (``.ci/run``) of commit 94e90e7 in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic").
 
 .. list-table::
    :header-rows: 1

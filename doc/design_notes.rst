@@ -133,6 +133,9 @@ Access bench operating point at ss_cold
 Decoupling devices at 0.3 um
    The first drawing with 0.3 um decoupling devices failed DRC (Metal1 space, 0.14 um against 0.18 um) between the via pads on their contacts and the SET wire above them, because the pads sit at the middle of the narrower device. The drawing now leaves the height of a 0.4 um device there, whatever the width.
 
+Tail threshold device of the split bench
+   The split, far-column and model read-column decks find the instant that SET reaches the tail's threshold from a lone 1.5/0.13 um device, sized for the first cut's 1.4 um tail. After the tail went to 0.7 um in two fingers, that device no longer matched it. The decks now use one 0.35/0.13 um finger at the same 100 nA per square (0.2692 uA), which puts the threshold at 0.409 V against 0.379 V at tt and gives it the finger's own mismatch (18 mV sigma over 25 samples). The split at tt moved to 427 mV at least over 25 samples, and model_agreement to 2.07% at tt.
+
 Net names differ only in case
    The request latch's inner node n3 shorted to the cycle latch node N3, because SPICE names are not case-sensitive, and every cycle ended as soon as it started. Internal nodes of the control now have distinct names, and MPCWb and MPCWB failed the same way as devices.
 

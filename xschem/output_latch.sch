@@ -34,7 +34,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=SLB}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {read gate, so a write's sense nodes never reach the latch} 50 240 0 0 0.2 0.2 {}
+T {read gate, so a write's sense nodes never reach the latch; 0.3 um, while the set-reset pair keeps 0.45 um for the drawn latch's wiring (design notes, Read energy)} 50 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=SLBN}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=SETN}

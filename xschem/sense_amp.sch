@@ -25,7 +25,7 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=SL}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 0.7 um: SET charges 16 of them every read, and 1.4 um read no faster} 690 40 0 0 0.2 0.2 {}
+T {tail, 0.7 um: SET charges 16 of them every read, and 1.4 um read no faster (schematic, tt)} 690 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=SET}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=VSS}
