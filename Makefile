@@ -49,6 +49,13 @@ layout:
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
+# the far column's own amplifier offset at tt, nominal devices, drawn against schematic, outside CI
+.PHONY: offset-far
+offset-far: netlists layout
+	signoff sim benches/offset_far.toml offset_far --corner tt --out build/offset_far/extracted
+	signoff sim benches/offset_far.toml offset_far --corner tt_schematic --schematic --out build/offset_far/schematic
+	@grep -H "offset_mv" build/offset_far/extracted/spec/offset_far/*/run.log build/offset_far/schematic/spec/offset_far/*/run.log
+
 # host port benches in Icarus
 .PHONY: logic
 logic:

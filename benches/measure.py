@@ -19,7 +19,7 @@ MACRO_PINS = (["time", "v(csb)", "v(web)"]
               + [f"v(q{bit})" for bit in range(BITS)])
 COLUMNS = {
     "pattern": MACRO_PINS,
-    "access": MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)],
+    "access": MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)] + ["v(xdut.set)", "v(xdut.wlf)"],
     "split": ["time", "v(bl)", "v(blb)", "v(set)", "v(fs)"],
     "energy": ["time", "i(vdd_macro)", "v(csb)"] + [f"v(q{bit})" for bit in range(BITS)],
     "leakage": ["time", "i(vcell)", "i(vpre)"],
@@ -219,7 +219,33 @@ def access(waves, vdd, options):
             ("access_reads", str(counted)),
             ("bits_correct", str(sum(correct))),
             ("pulse_errors", str(pulse_errors(waves, vdd, cycles))),
-            ("write_q_flips", str(write_q_flips(waves, vdd, cycles)))]
+            ("write_q_flips", str(write_q_flips(waves, vdd, cycles))),
+            ("wlf_bump_mv", f"{wlf_bump(waves, vdd, cycles) * 1e3:.2f}")]
+
+
+def wlf_bump(waves, vdd, cycles):
+    """Largest rise of WLF above the lowest level it has reached since SET's 10% crossing, up to 100 ps
+    after SET's 90% crossing, over the reads. WLF is still being pulled low by the selected row then,
+    so a bump from SET's edge shows as a reversal of that fall; a monotonic fall gives 0."""
+    time = waves["time"]
+    set_line, wlf = waves["v(xdut.set)"], waves["v(xdut.wlf)"]
+    starts = crossings(time, set_line, 0.1 * vdd, +1)
+    ends = crossings(time, set_line, 0.9 * vdd, +1)
+    worst = None
+    for cycle in cycles:
+        if cycle["write"]:
+            continue
+        begin = starts[(starts > cycle["fall"]) & (starts < cycle["strobe"])]
+        finish = ends[(ends > cycle["fall"]) & (ends < cycle["strobe"])]
+        if len(begin) == 0 or len(finish) == 0:
+            raise MeasureError(f"SET does not rise in the read at {cycle['fall'] * 1e9:.4f} ns")
+        window = (time >= begin[0]) & (time <= finish[0] + 100e-12)
+        levels = np.concatenate(([at(time, wlf, begin[0])], wlf[window]))
+        bump = float(np.max(levels - np.minimum.accumulate(levels)))
+        worst = bump if worst is None else max(worst, bump)
+    if worst is None:
+        raise MeasureError("the record holds no read cycle for the WLF bump")
+    return worst
 
 
 def write_q_flips(waves, vdd, cycles):

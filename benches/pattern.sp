@@ -5,9 +5,10 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-* reltol=2e-3 moves the Q edges by at most 22 ps at tt and 45 ps at ss_cold against the default and
-* takes a fifth fewer iterations (design notes, Simulator settings); this bench counts bits
-.option method=gear klu reltol=2e-3
+* this bench counts bits, so it runs loose: reltol=5e-3 and a 100 ps largest step moved the Q edges
+* by at most 23 ps at sf_cold against reltol=2e-3 and 50 ps, for a quarter less time (design notes,
+* Simulator settings)
+.option method=gear klu reltol=5e-3
 * far column start state by its schematic names where far_view_schematic = 1
 .param far_view_schematic=0
 .include benches/generated/macro_start.inc

@@ -166,9 +166,9 @@ save v(bl) v(blb) v(set) v(fs) v(xfar.xreplica.xfast.fsetb) v(wl15) v(fslow) i(v
 * SET crosses half the supply by 1.85 ns at the slowest corner and sample, so the record ends at 2.6 ns
 tran 20p 2.6n
 let fastset = v(xfar.xreplica.xfast.fsetb)
-* 5 mV steps with linear interpolation give the threshold within 0.1 mV of 1 mV steps (tt) in
-* less than half the time of a sweep that solves the whole deck at each step
-dc vvtg 0 1 5m
+* the sweep solves the whole deck at each step, so it spans only 0.1 to 0.8 V, which holds the
+* threshold at every corner; 10 mV steps with linear interpolation give it within 0.2 mV of 1 mV steps (tt)
+dc vvtg 0.1 0.8 10m
 meas dc tailvt when i(vvtd)=-0.2692e-6
 setplot tran1
 let tailvt_col = v(set)*0 + dc1.tailvt

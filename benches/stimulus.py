@@ -175,18 +175,19 @@ def main():
     pattern += [("r", word) for word in range(16)]
     pattern += [("w", word, checkerboard(word) ^ 0xFFFF) for word in range(16)]
     pattern += [("r", word) for word in range(16)]
-    # 50 ps: with 100 ps and reltol=2e-3 the run at sf_cold stopped on 'timestep too small' when a
-    # 90 ps step ran into a sense event (design notes, Simulator settings)
-    write("pattern", pattern, largest_step=50)
+    # 100 ps with the deck's reltol=5e-3; at reltol=2e-3 a 90 ps step once ran into a sense event at
+    # sf_cold and stopped on 'timestep too small' (design notes, Simulator settings)
+    write("pattern", pattern, largest_step=100)
 
     # The early read of word 0 follows a write of the opposite data to word 5, and Q holds that data
     # from the read before, so a lost or wrong early read shows on every bit
     access = [("w", 15, 0x5555), ("w", 0, 0xAAAA), ("r", 0), ("r", 15), ("r", 0), ("r", 15),
               ("w", 5, 0x5555), ("r", 0), ("r", 5), ("w", 15, 0xAAAA), ("r", 15)]
-    # 20 ps keeps the access within 0.4% of reltol=1e-4; 100 ps moved it by 3.4% (design notes)
-    write("access", access, early={7}, largest_step=20)
+    # 50 ps with the deck's trtol=3 keeps the access within 1.4% of reltol=1e-4 at 20 ps (design notes)
+    write("access", access, early={7}, largest_step=50)
 
-    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=100.0, uic=True)
+    # 500 ps: the ramp and the idle 50 ns after it are most of this record, and the figure is a bit count
+    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=100.0, uic=True, largest_step=500)
 
     leakage()
     macro_start()

@@ -178,7 +178,11 @@ The far column and replica column were redrawn with the second-cut cells (layout
      - fixed subcell drawn by coordinates, no contact solver or track router
      - a layer-by-layer XOR against the old solver's output was empty before the resizing
 
-The SET driver's supply reaches the VDD strap 54.6 um from the top pin and 15.5 um from the bottom one, which is 0.56 Ohm of strap, in series with about 0.76 Ohm of Metal3 link and the fast-set tier's 0.3 um Metal1 rail. SET rises at about 14 V/ns into about 80 fF, so the fast-set PMOS draws about 1.2 mA at the edge, and the strap and link drop about 1.6 mV. The Metal1 rail's share was not computed. The capacitance-only extraction cannot show the drop, so this estimate stands in for it. The kit's antenna deck (antenna.drc, KLayout, one thread) was run once on the drawn core before the last resizing and reported no violation of its 31 rules. It was not rerun after the latch and tail widths changed.
+The SET driver's supply reaches the VDD strap 54.6 um from the top pin and 15.5 um from the bottom one, which is 0.56 Ohm of strap, in series with about 0.76 Ohm of Metal3 link and the fast-set tier's 0.3 um Metal1 rail. SET rises at about 14 V/ns into about 80 fF, so the fast-set PMOS draws about 1.2 mA at the edge, and the strap and link drop about 1.6 mV. The Metal1 rail's share was not computed. The capacitance-only extraction cannot show the drop, so this estimate stands in for it. The kit's antenna deck (antenna.drc, KLayout 0.30.8, one thread, 2.1 CPU-seconds) was run on the drawn core of this release (build/layout/column_far.gds from ``make layout`` at commit 1320368, whose layout script CI has since run unchanged) and reported no item in any of its 31 rules. It is run by hand, not in CI.
+
+The offset that the drawing adds was bisected once on the far column's own amplifier (``make offset-far``: benches/offset_far.sp, tt, nominal devices, the column's precharge, detector and fast set raising SET on its drawn lane, the split coupled onto the floating bitlines as in the offset bench). The extracted column gives +1.48 mV (the amplifier favours BL) and its schematic -0.03 mV, so the drawing adds about 1.5 mV of systematic offset, against the 12 mV sigma limit and a measured sigma of 9.6 to 10.1 mV. The bitlines' 0.8% capacitance difference and SET's lane are the candidates; the run does not separate them.
+
+WLF is still falling when SET rises, pulled low by the selected row's set generator through the drawn line: in the read of word 15 at tt and 105 C it was at 0.39 V when SET began to rise and at 0.02 V 100 ps after SET reached 90%. The access bench prints wlf_bump_mv, the largest rise of WLF above its running minimum from SET's 10% crossing to 100 ps after its 90% crossing, over its reads; a bump from the 0.41 fF left between the lanes would show as a reversal of that fall. The run at tt (105 C, ``signoff sim signoff/unaset.toml access --corner tt``) gave 0.00 mV: WLF fell monotonically through the edge. The most that 0.41 fF could couple onto WLF's 19 fF if it floated is about 26 mV.
 
 Simulator settings
 ------------------
@@ -263,46 +267,55 @@ Every row is met at every crossing. The thinnest split is at ff, 105 C and 1.08 
 Read energy breakdown
 ---------------------
 
-``make energy-breakdown`` on the circuit of commit 94e90e7, schematic core with estimated wire loads, tt, five reads of 10 ns alternating between two words that differ in every bit (179 CPU-seconds). Each group's figure includes the lines that its drivers charge (control holds CYC, PREB, RELB, WLEN and the rest, the output latches hold Q and its load). The groups add up to 2.47 pJ. The energy bench with the extracted far column gives 2.62 pJ, so the drawn column and its real wiring add about 0.15 pJ.
+``make energy-breakdown`` on the circuit of record (commit 1320368, schematic core with estimated wire loads, tt, five reads of 10 ns alternating between two words that differ in every bit, 223 CPU-seconds) against the architecture's budget for the second cut. Each group's figure includes the lines that its drivers charge (the control holds CYC, PREB, RELB, WLEN and the rest, the output latches hold Q and its load). The groups add up to 1.911 pJ; the energy bench with the extracted far column gives 2.086 pJ on the same circuit, so the drawn column and its real wiring (FS, SET, WLF and bitline 15) add about 0.18 pJ, which the budget's groups also carry.
 
 .. list-table::
    :header-rows: 1
 
-   * - Group
-     - pJ a read
-     - Share
-   * - Control
-     - 0.659
-     - 27%
-   * - Precharge (bitline and sense-node restore)
-     - 0.629
-     - 26%
+   * - Group of the budget
+     - First cut (budget)
+     - Second cut (budget)
+     - Measured, schematic core
+     - Groups of the breakdown
+   * - Bitline restore and sense nodes
+     - 0.68
+     - 0.42 (0.29 with the narrower access device)
+     - 0.430
+     - precharge
    * - Output latches and Q
-     - 0.388
-     - 16%
-   * - Fast set (FS restore, SET line)
-     - 0.310
-     - 13%
-   * - Sense amplifiers
-     - 0.171
-     - 7%
-   * - Predecoders
-     - 0.103
-     - 4%
-   * - Input latches of A and WEB
-     - 0.101
-     - 4%
-   * - Word-line drivers
-     - 0.083
-     - 3%
-   * - Set generators
-     - 0.024
-     - 1%
-   * - Data latches, write drivers, cells
-     - 0.000
-     - 0%
+     - 0.41
+     - 0.25
+     - 0.363
+     - output latches
+   * - Control
+     - 0.66
+     - 0.45
+     - 0.562
+     - control
+   * - SET, FS and detector
+     - 0.31
+     - 0.22
+     - 0.193
+     - fast set 0.172, set generators 0.021
+   * - Tails, decoder, input latches, word-line drivers
+     - 0.47
+     - 0.47
+     - 0.363
+     - sense amplifiers 0.117, input latches of A and WEB 0.101, predecoders 0.090, word-line drivers 0.055
+   * - Not probed
+     - 0.13
+     - 0.13
+     - 0
+     - every group is on its own supply
+   * - Total
+     - 2.66
+     - 1.94 (1.81)
+     - 1.911 (2.086 extracted)
+     -
 
-Inside the control the largest parts, from a run of the circuit one revision earlier with each PMOS source of the control and the fast set on its own probe, are the PREB driver (0.10 pJ, 17 precharge cells and the fast set), the rail release (0.06 pJ), CYC and its complement, WLEN and the cycle latch. In the fast set the SET driver takes 0.18 pJ, since SET carries 16 tails and 32 decoupling gates. We see no single cut left that reaches 2 pJ. The next candidates are a smaller sense pair (its nodes are restored from the bitlines), smaller tails on SET, and a narrower precharge, all in the drawn core.
+The data latches, write drivers and cells draw nothing from the supply in a read. Three groups miss their budget. The bitline line misses it because the narrower access device slowed the replica with the cells, so the word line stays on as long in bitline swing as before and every bitline and FS still swing fully (Read energy); its 0.29 assumed that half the cell current would halve the swing. The output latches miss theirs by 0.11 pJ, because the read gates and the set-reset pair of the drawn latch were kept at 0.3 and 0.45 um for the access (Read energy, third round), and the control by 0.11 pJ, which was not probed line by line on this circuit. The tails, decoder and input latches come in 0.11 pJ under their line.
+
+The earlier breakdown, on the first cut (commit 94e90e7, 179 CPU-seconds), gave control 0.659, precharge 0.629, output latches and Q 0.388, fast set 0.310, sense amplifiers 0.171, predecoders 0.103, input latches of A and WEB 0.101, word-line drivers 0.083 and set generators 0.024 pJ, 2.47 pJ in all, with the extracted macro at 2.62 pJ. Inside its control the largest parts, from a run with each PMOS source of the control and the fast set on its own probe, were the PREB driver (0.10 pJ, 17 precharge cells and the fast set), the rail release (0.06 pJ), CYC and its complement, WLEN and the cycle latch. In the fast set the SET driver took 0.18 pJ, since SET carries 16 tails and 32 decoupling gates.
 
 Read path stages
 ----------------

@@ -164,13 +164,13 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
    * - R33
      - medium
      - SET crossed BLB alone and BLB carried 3% more capacitance.
-     - Mirrored precharge, SET and VDD from the centre line; BLB now 0.8% over BL. The offset bisection on the extracted column was not run.
-     - far_column extraction; design notes, Drawn core.
+     - Mirrored precharge, SET and VDD from the centre line; BLB now 0.8% over BL. One nominal offset bisection on the far column's own amplifier: +1.48 mV extracted against -0.03 mV on the schematic at tt.
+     - far_column extraction; ``make offset-far`` (benches/offset_far.sp); design notes, Drawn core.
    * - R34
      - medium
      - SET and WLF on adjacent lanes with 8.3 fF between them.
-     - VSS lane between them, 0.41 fF left. The WLF bump at the SET edge was not measured.
-     - far_column extraction.
+     - VSS lane between them, 0.41 fF left. WLF is still falling at the SET edge; the access bench prints its largest reversal there (0.00 mV at tt, 105 C).
+     - far_column extraction; access bench, wlf_bump_mv; design notes, Drawn core.
    * - R35
      - medium
      - The layout script had grown a contact solver and a track router.

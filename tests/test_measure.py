@@ -95,6 +95,15 @@ def macro_record(cycles, tail=1.5 * NS):
                 rise = index * PERIOD + 1.05 * NS + 0.3 * NS
                 points += [(rise, 0.0), (rise + 0.05 * NS, VDD), (rise + 0.5 * NS, VDD), (rise + 0.55 * NS, 0.0)]
         columns[f"v(xdut.wl{line})"] = pwl(time, points + [(end, 0.0)])
+
+    # SET rises 0.6 ns after CSB falls, over 0.1 ns, and WLF is low while a word line is high
+    set_points, wlf_points = [(0.0, 0.0)], [(0.0, VDD)]
+    for index in range(len(cycles)):
+        fall = index * PERIOD + 1.05 * NS
+        set_points += [(fall + 0.6 * NS, 0.0), (fall + 0.7 * NS, VDD), (fall + 1.2 * NS, VDD), (fall + 1.3 * NS, 0.0)]
+        wlf_points += [(fall + 0.3 * NS, VDD), (fall + 0.35 * NS, 0.0), (fall + 0.8 * NS, 0.0), (fall + 0.85 * NS, VDD)]
+    columns["v(xdut.set)"] = pwl(time, set_points + [(end, 0.0)])
+    columns["v(xdut.wlf)"] = pwl(time, wlf_points + [(end, VDD)])
     return columns
 
 
@@ -228,6 +237,24 @@ def test_access_counts_word_line_pulses(tmp_path, capsys):
     columns["v(xdut.wl7)"][missing] = 0.0
     path = write_waves(tmp_path / "waves.txt", columns)
     assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 2
+
+
+def test_access_wlf_bump_at_the_set_edge(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    path = write_waves(tmp_path / "clean.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["wlf_bump_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    # In the read of cycle 4 WLF falls to 0.1 V as SET starts to rise and takes a 30 mV bump, and 200 mV well after it
+    time = columns["time"]
+    fall = 4 * PERIOD + 1.05 * NS
+    edge = (time >= fall + 0.55 * NS) & (time <= fall + 0.8 * NS)
+    columns["v(xdut.wlf)"][edge] = np.maximum(0.1, 0.5 - 0.4 * (time[edge] - (fall + 0.55 * NS)) / (0.05 * NS))
+    bump = (time >= fall + 0.65 * NS - STEP / 2) & (time <= fall + 0.65 * NS + STEP / 2)
+    columns["v(xdut.wlf)"][bump] += 0.030
+    late = (time >= fall + 1.0 * NS) & (time <= fall + 1.1 * NS)
+    columns["v(xdut.wlf)"][late] = 0.2
+    path = write_waves(tmp_path / "bump.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["wlf_bump_mv"] == pytest.approx(30.0, abs=0.01)
 
 
 def test_access_leaves_out_an_early_read(tmp_path, capsys):
