@@ -209,6 +209,42 @@ The pattern bench stopped at sf_cold with 'timestep too small' at 148 ns and aga
 
 A 100 ps largest step misses the 2% bound at ss_cold, and 50 ps was no better (1.8990 ns, +3.2%). reltol=1e-4 with 100 ps came to 1.8407 ns but took 5.9 CPU-minutes. The access bench therefore steps at 20 ps with the default reltol. The other macro benches keep 100 ps, since their figures are bit counts or an energy over whole cycles.
 
+To bring CI under its CPU budget (Bench run time), the access and pattern benches were rerun on the circuit of record (commit 1320368, extracted far column) with looser settings, each beside a reference, one ngspice thread a run, the times in CPU-seconds of ngspice alone. The access deck at ss_cold and -40 C and at tt and 105 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - ss_cold, -40 C
+     - tt, 105 C
+   * - reltol=1e-4, 20 ps (reference)
+     - 2.2499 ns, 592 s
+     - 1.3986 ns, 494 s
+   * - default, 20 ps (CI until then)
+     - 2.2536 ns (+0.16%), about 510 s
+     - 1.4082 ns (+0.69%), about 365 s
+   * - trtol=3, 50 ps (kept)
+     - 2.2766 ns (+1.19%), 383 s
+     - 1.4181 ns (+1.39%), 329 s
+   * - reltol=5e-4, 100 ps
+     - 2.2890 ns (+1.73%), 384 s
+     -
+   * - trtol=1, 100 ps
+     - 2.2590 ns (+0.40%), 530 s
+     -
+   * - trtol=3, 100 ps
+     - 2.2829 ns (+1.47%), 374 s
+     -
+   * - vntol=1e-4, abstol=1e-10, 50 ps with trtol=3
+     - no operating point
+     - 1.4181 ns, 311 s
+
+With trtol=3 and 50 ps, READY after the write moved from 4.497 ns (reference) to 4.535 ns at ss_cold and -40 C, and SET to the word line's end from 252 to 258 ps. The access bench keeps those settings: 1.2 to 1.4% over the reference, inside the 2% that we allow a faster setting. The two "about" figures are the spans of the run folders on a loaded machine. A gear order of 3 changed nothing, as the runs with maxord=3 gave the same figures and time points.
+
+The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, now takes a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps. The split bench's threshold sweep now spans 0.1 to 0.8 V at 10 mV: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
+
+Earlier settings:
+
 The pattern bench counts bits, so it runs with reltol=2e-3. We checked that on one pattern run at tt and one at ss_cold, each against the same deck at the default reltol: every bit read right in all four runs, the Q edges moved by at most 22 ps at tt and 45 ps at ss_cold (19 ps later in the median at ss_cold, about 1% of the access), and the runs took 20% fewer Newton iterations and 28% fewer time points. The split bench finds the tail threshold from a DC sweep of a lone tail device, which solves the whole deck at each step. At 5 mV steps in place of 1 mV the threshold moved by 0.07 mV at tt (0.37159 against 0.37166 V) and the sweep took less than half the time. The start-up bench ramps the supply in 50 ns in place of 200 ns and starts the first cycle 50 ns after the ramp, which is still thousands of gate delays, so every node follows the supply.
 
 Crossings
