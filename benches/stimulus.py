@@ -186,8 +186,9 @@ def main():
     # 50 ps with the deck's trtol=3 keeps the access within 1.4% of reltol=1e-4 at 20 ps (design notes)
     write("access", access, early={7}, largest_step=50)
 
-    # 500 ps: the ramp and the idle 50 ns after it are most of this record, and the figure is a bit count
-    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=100.0, uic=True, largest_step=500)
+    # 100 ps: at 500 ps the runs at two crossings of the corner ranges stopped on 'timestep too small'
+    # (design notes, Simulator settings)
+    write("startup", [("w", 9, 0x5AC3), ("r", 9)], start=100.0, uic=True)
 
     leakage()
     macro_start()

@@ -241,7 +241,7 @@ To bring CI under its CPU budget (Bench run time), the access and pattern benche
 
 With trtol=3 and 50 ps, READY after the write moved from 4.497 ns (reference) to 4.535 ns at ss_cold and -40 C, and SET to the word line's end from 252 to 258 ps. The access bench keeps those settings: 1.2 to 1.4% over the reference, inside the 2% that we allow a faster setting. The two "about" figures are the spans of the run folders on a loaded machine. A gear order of 3 changed nothing, as the runs with maxord=3 gave the same figures and time points.
 
-The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, now takes a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps. The split bench's threshold sweep now spans 0.1 to 0.8 V at 10 mV: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
+The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, was tried at a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps, and at the five corners of a whole run it read every bit, but at two crossings (``make crossings``: ss, -40 C, 1.08 V with bcs, and ff, -40 C, 1.32 V with wcs) it stopped on 'timestep too small', once in the supply ramp at 44.5 ns and once at the first CSB fall, so it keeps 100 ps. The split bench's threshold sweep now spans 0.1 to 0.8 V at 10 mV: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
 
 Earlier settings:
 
@@ -250,7 +250,7 @@ The pattern bench counts bits, so it runs with reltol=2e-3. We checked that on o
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, through benches/crossings.toml, which includes signoff/unaset.toml and adds only the crossing corners. It is outside CI. The run on the circuit of this release, on 2 cores at a time, took 59 CPU-minutes and gave the table below. The split runs on the extracted far column, except the last column, which runs on the schematic core so that the kit's wire loads follow the wcs cap corner (the extracted capacitances do not).
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, through benches/crossings.toml, which includes signoff/unaset.toml and adds only the crossing corners. It is outside CI. The split runs on the extracted far column, except the last column, which runs on the schematic core so that the kit's wire loads follow the wcs cap corner (the extracted capacitances do not). The table is the run on the second-cut circuit (commit 6d3775f, 2 cores at a time, 72 CPU-minutes), with the four start-up runs repeated at the 100 ps step that the bench keeps (Simulator settings).
 
 .. list-table::
    :header-rows: 1
@@ -262,34 +262,34 @@ Crossings
      - ff, -40 C, 1.32 V, wcs
      - tt, wire loads at wcs, schematic
    * - split, nominal
-     - 483 mV
-     - 389 mV
-     - 390 mV
-     - 510 mV
-     - 907 mV
+     - 475 mV
+     - 380 mV
+     - 381 mV
+     - 477 mV
+     - 1018 mV
    * - split, worst of 25 samples
-     - 404 mV
-     - 343 mV
-     - 343 mV
-     - 459 mV
-     - 724 mV
+     - 382 mV
+     - 332 mV
+     - 332 mV
+     - 422 mV
+     - 844 mV
    * - offset sigma, 30 samples
-     - 7.36 mV
-     - 7.40 mV
-     - 7.39 mV
-     - 7.52 mV
+     - 9.83 mV
+     - 9.67 mV
+     - 9.67 mV
+     - 9.66 mV
      - not run
    * - read SNM
-     - 254 mV
-     - 186 mV
-     - 186 mV
-     - 259 mV
+     - 262 mV
+     - 200 mV
+     - 200 mV
+     - 285 mV
      - not run
    * - leakage per bit
-     - 0.005 nA
-     - 3.73 nA
-     - 3.73 nA
-     - 0.07 nA
+     - no operating point
+     - 3.79 nA
+     - 3.79 nA
+     - 0.066 nA
      - not run
    * - start-up
      - 16 bits
@@ -298,7 +298,9 @@ Crossings
      - 16 bits
      - not run
 
-Every row is met at every crossing. The thinnest split is at ff, 105 C and 1.08 V, as the plan expects, but not for its reason: the FS level when the fast-set gate falls is higher there (0.17 V) than at ss (0.07 V), not lower. The schematic core with wcs wire loads gives far more split (907 mV nominal) because its estimated FS wire load is heavier than the drawn line's, so FS falls only 1.2 times as fast as the bitline there against 1.5 to 1.7 on the extracted column. That case runs with the split deck's parameter far_view_schematic = 1, which picks the schematic's names for the far column's start state.
+Every row that ran is met at every crossing. The leakage run at ss, -40 C with bcs found no operating point: ngspice stopped with 'timestep too small' at the initial time point, on bl0 of the leakage array, both with the default iteration limits and with the access bench's (itl1=500, itl6=200, tried once and not kept). It ran on the first cut, where it gave 0.005 nA a bit, and its cause is not found; it stays a listed miss of this run, outside CI, whose leakage row is judged at ff_hot. The thinnest split is at ff, 105 C and 1.08 V, as the plan expects. The schematic core with wcs wire loads gives far more split (1018 mV nominal) because its estimated FS wire load is heavier than the drawn line's, so FS falls slower against the bitline there than on the extracted column. That case runs with the split deck's parameter far_view_schematic = 1, which picks the schematic's names for the far column's start state.
+
+The first cut's run (59 CPU-minutes) gave a split of 483, 389, 390, 510 and 907 mV nominal and 404, 343, 343, 459 and 724 mV worst in the same columns, offset sigma 7.36 to 7.52 mV, read SNM 254, 186, 186 and 259 mV, leakage 0.005, 3.73, 3.73 and 0.07 nA a bit and 16 bits at start-up at every crossing.
 
 Read energy breakdown
 ---------------------
