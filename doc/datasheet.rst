@@ -62,7 +62,7 @@ The figures hold at every corner of the table below. The benches drive every inp
 Specification rows
 ------------------
 
-The table below is the first cut's. The second cut of the read path and the redrawn core were run in CI on commit 30973dd, and the README's results table gives those figures (macro with the far column extracted: read energy 2.09 pJ at tt, still missed, and access 2.25 ns at ss_cold; split at least 341 mV on the extracted far column; offset 10.05 mV sigma on the schematic). Every figure below comes from the CI run (``.ci/run``) of commit 94e90e7 in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic").
+Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The table below is the first cut's. The second cut of the read path and the redr
      - Status
    * - Read access, CSB fall to the last Q valid
      - 5 ns at most
-     - 2.08 ns
+     - 2.28 ns
      - ss_cold, -40 C
      - macro, far column extracted
      - met
@@ -87,31 +87,31 @@ The table below is the first cut's. The second cut of the read path and the redr
      - met
    * - Bitline split when the sense amplifier sets, worst of 25 samples
      - 80 mV at least
-     - 355 mV
+     - 341 mV
      - sf_cold
      - row bench, far column extracted
      - met
    * - Sense-amplifier input offset sigma, 30 samples
      - 12 mV at most
-     - 7.63 mV
-     - ff_hot
+     - 10.05 mV
+     - fs_hot
      - schematic
      - met
    * - Read static noise margin, butterfly method
      - 120 mV at least
-     - 178 mV
+     - 194 mV
      - fs_hot
      - schematic
      - met
    * - Array leakage per bit, 1.32 V, 105 C
      - 10 nA at most
-     - 4.39 nA
+     - 4.43 nA
      - ff_hot
      - schematic
      - met
-   * - Read energy at 100 MHz, 1.2 V, 27 C
+   * - Read energy at 100 MHz, 1.2 V, 27 C, every read flipping 16 bits
      - 2 pJ at most
-     - 2.62 pJ
+     - 2.09 pJ
      - tt
      - macro, far column extracted
      - missed
@@ -123,7 +123,7 @@ The table below is the first cut's. The second cut of the read path and the redr
      - met
    * - Model access against the extracted transistors
      - 10% at most
-     - 1.6%
+     - 2.1%
      - tt
      - model against the macro, far column extracted
      - met
@@ -158,9 +158,9 @@ The table below is the first cut's. The second cut of the read path and the redr
      - routed layout of the port
      - met
 
-Our own rows in the same run: precharge starts at least 474 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.37 ns after a write (ss_cold, 105 C, against 4.7 ns), SET to the far end of the word line falling takes at most 385 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, and the read whose CSB falls before READY is right at every corner. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
+Our own rows in the same run: precharge starts at least 551 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.61 ns after a write (ss_cold, 105 C, against 4.7 ns), SET to the far end of the word line falling takes at most 261 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, no Q bit moves in a write, and the read whose CSB falls before READY is right at every corner. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
 
-The read energy is missed by 31%. The bitline and sense-node restore and the periphery's clock and enable lines take most of it (Read energy in doc/design_notes.rst, with the four rounds of cuts that brought it from 2.88 to 2.62 pJ).
+The read energy is missed by 4%. The bitline restore, the control's clock and enable lines and the output latches take most of it (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts that brought it from 2.66 to 2.09 pJ).
 
 Plots
 -----

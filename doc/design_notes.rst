@@ -468,7 +468,11 @@ The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a
 Bench run time
 --------------
 
-The CI run of commit 30973dd (clean clone, 8 cores, a low-priority ``make`` on another clone beside it) took 226.8 CPU-minutes by ``time`` (13,537 s user and 72 s system, 32.5 minutes of wall time), and the run of 1f0f6ab, alone on the machine, 220.4 CPU-minutes. Both miss the 200 CPU-minutes that CI may spend. The spans of the run folders in the 30973dd run, in CPU-minutes with the longest run: pattern 85.2 (5 runs, 21.4), access 66.8 (10, 7.6), split 40.7 (125, 0.9), offset 11.6 (150, 0.1), startup 8.7 (5, 1.9), energy 3.3, the long-pull-down fault's leakage run 2.1, leakage 2.0, far column 1.4 (3 runs), snm under 0.1. Against the first cut's run below, the pattern bench costs more since its largest step went from 100 to 50 ps (sf_cold, Simulator settings), the access bench since its ss_cold runs now converge and run to the end, and every macro and split run since the drawn column has more wiring to solve. The split record was cut from 4 to 2.6 ns in 30973dd (47.1 to 40.7 CPU-minutes). A single split run takes 17.7 s alone on the machine and about 35 s with eight beside it, so the CPU figure of a run on 8 cores is inflated by the sharing, and a 2-core machine would spend less; that was not measured. The next cuts would be the pattern bench's step, which the sf_cold run holds at 50 ps, and the access bench's 20 ps step.
+The CI run of commit 54a77bf (clean clone, empty HOME, 8 cores) took 186.7 CPU-minutes by ``time`` (11,138 s user and 64 s system, 30.7 minutes of wall time), within the 200 CPU-minutes that CI may spend. Up to five runs of ``make crossings`` shared the machine with it for part of that time, which lengthens the spans of its run folders; whether they added to its CPU time was not measured (the measurement below found nothing added by eight runs on eight cores). Those spans, in minutes with the longest run: pattern 69.6 (5 runs, 14.6), access 66.1 (10, 8.0), split 44.3 (125, 1.1), offset 12.9 (150, 0.1), start-up 5.0 (5, 1.2, at the 500 ps step then tried), energy 3.1, leakage 2.0, far column 1.5 (3 runs), snm under 0.1. Against the run of 1f0f6ab (220.4 CPU-minutes, alone on the machine) it saved 34 CPU-minutes, from the pattern bench at reltol=5e-3 and 100 ps, the access bench at trtol=3 and 50 ps, and the split bench's shorter threshold sweep (Simulator settings). The start-up bench has since gone back to 100 ps, which costs about 3 CPU-minutes, so the margin is about 5%. Runs of the same commit have differed by up to 20% on this machine (94e90e7 and 96f8ec7 below), so a slow day could still cross the budget; the next cuts would be the offset bisection's last halvings and the access bench's 57.5 ns record.
+
+The earlier notes held that eight runs side by side inflate each run's CPU time. They do not: eight split runs at tt took 183.9 CPU-seconds one at a time, 192.6 two at a time and 183.9 eight at a time (``signoff sim signoff/unaset.toml split --samples 8 -j N``), so the CPU figure of a run on 8 cores stands for a 2-core machine too, where the same run would take about 95 minutes of wall time against CI's 120.
+
+The CI run of commit 30973dd (clean clone, 8 cores, a low-priority ``make`` on another clone beside it) took 226.8 CPU-minutes (13,537 s user and 72 s system, 32.5 minutes of wall time), and the run of 1f0f6ab, alone on the machine, 220.4 CPU-minutes. Both missed the 200 CPU-minutes. The spans of the run folders in the 30973dd run, in CPU-minutes with the longest run: pattern 85.2 (5 runs, 21.4), access 66.8 (10, 7.6), split 40.7 (125, 0.9), offset 11.6 (150, 0.1), startup 8.7 (5, 1.9), energy 3.3, the long-pull-down fault's leakage run 2.1, leakage 2.0, far column 1.4 (3 runs), snm under 0.1. The split record was cut from 4 to 2.6 ns in 30973dd (47.1 to 40.7 CPU-minutes).
 
 The older runs:
 

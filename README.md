@@ -27,14 +27,14 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the model, the plots and what changed from the 1986 design; its row table is still that of the first cut (commit 94e90e7). Every figure below comes from the CI run (`.ci/run`) of commit 30973dd in a clean clone: one whole `signoff run` of each configuration, with the second cut of the read path (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control) and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match of 433 devices, split at least 418 mV at tt, ss_cold and ff_hot, extracted).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 54a77bf in a clean clone with an empty HOME: one whole `signoff run` of each configuration, with the second cut of the read path (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control) and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match of 433 devices, split at least 418 mV at tt, ss_cold and ff_hot, extracted).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 512 bits | 512 bits | 512 bits | tt | macro, far column extracted | met |
 | pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | macro, far column extracted | met |
-| access | at most 5 ns | 1.34 ns at -40 C, 1.41 ns at 105 C | 2.25 ns | ss_cold, -40 C | macro, far column extracted | met |
-| access_stretch | under 3.5 ns, printed only | as access | 2.25 ns | ss_cold, -40 C | macro, far column extracted | met |
+| access | at most 5 ns | 1.35 ns at -40 C, 1.42 ns at 105 C | 2.28 ns | ss_cold, -40 C | macro, far column extracted | met |
+| access_stretch | under 3.5 ns, printed only | as access | 2.28 ns | ss_cold, -40 C | macro, far column extracted | met |
 | split | at least 80 mV, worst of 25 samples | | 341 mV | sf_cold | row, far column extracted | met at every corner (341 to 572 mV over corners and samples) |
 | offset | at most 12 mV sigma | | 10.05 mV (30 samples) | fs_hot | schematic | met at every corner (9.64 to 10.05 mV) |
 | read_snm | at least 120 mV | | 194 mV | fs_hot | schematic | met at every corner |
@@ -49,14 +49,16 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | flow_violations | 0 | | 0 | | routed host port | met |
 | precharge_after_word_line | at least 0 ps | | 551 ps | ff_hot, -40 C | macro, far column extracted | met |
 | early_read | 112 bits | 112 bits | 112 bits | every corner | macro, far column extracted | met |
-| ready_in_cycle | at most 4.7 ns | | 4.59 ns | ss_cold, 105 C | macro, far column extracted | met |
-| word_line_end | at most 450 ps | | 257 ps | ss_cold, 105 C | macro, far column extracted | met |
+| ready_in_cycle | at most 4.7 ns | | 4.61 ns | ss_cold, 105 C | macro, far column extracted | met |
+| word_line_end | at most 450 ps | | 261 ps | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
 | write_holds_q | 0 bits | 0 | 0 | every corner | macro, far column extracted | met |
 
-The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row (11.4 nA), the cell's access and pull-down widths swapped by the read SNM row (60.7 mV), the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. The access grew by 7.5% at tt and 8.3% at ss_cold against the first cut. That run took 226.8 CPU-minutes by `time` (32.5 minutes on 8 cores, with a `make` on another clone running at low priority beside it); the run of the commit before, alone on the machine, took 220.4 CPU-minutes. Both are over the 200 CPU-minutes that CI may spend, so the budget is missed (design notes, Bench run time). The read energy is the one open row in signoff/pending, at 2.09 pJ against 2 pJ; the attempts that cost more than they saved are in the design notes (Read energy).
+The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row (11.4 nA), the cell's access and pull-down widths swapped by the read SNM row (60.7 mV), the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. The access grew by 7.9 to 8.3% at tt and 9.5% at ss_cold against the first cut, 1.2 to 1.4% of it from the access bench's faster simulator settings (design notes, Simulator settings). The access bench also prints the largest rise of WLF while SET rises: 2.4 mV at ff_hot and -40 C, 0.7 mV at ff_hot and 105 C and none in the other eight runs. The read energy is the one open row in signoff/pending, at 2.09 pJ against 2 pJ; three rounds of cuts, and the attempts that cost more than they saved, are in the design notes (Read energy).
 
-`signoff run --release` was not run on 30973dd: a release allows no open row, and the read energy is open, so unaset is not released. On the first cut (94e90e7) it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml for the same reason.
+That run took 186.7 CPU-minutes by `time` (11,138 s user and 64 s system, 30.7 minutes on 8 cores), within the 200 CPU-minutes that CI may spend, after the pattern, access and split benches were set to run faster (design notes, Bench run time). The start-up bench has since gone back from a 500 to a 100 ps step, which costs about 3 CPU-minutes more.
+
+`signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit 6d3775f it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml, on the read energy and on the pattern run at ss_cold, whose operating point failed at the bench's new reltol and which the next commit (54a77bf) mended.
 
 ## Host port
 
@@ -71,6 +73,6 @@ make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 220 to 227 CPU-minutes in the last two CI runs on 8 cores.
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 186.7 CPU-minutes (30.7 minutes on 8 cores) in the CI run of 54a77bf.
 
-Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
+Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make offset-far` bisects the far column's own amplifier offset on its extraction and on its schematic, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
