@@ -58,7 +58,7 @@ The four planted faults are caught: the cell pull-downs at 0.25 um by the leakag
 
 That run took 186.7 CPU-minutes by `time` (11,138 s user and 64 s system, 30.7 minutes on 8 cores), within the 200 CPU-minutes that CI may spend, after the pattern, access and split benches were set to run faster (design notes, Bench run time). The start-up bench has since gone back from a 500 to a 100 ps step, which costs about 3 CPU-minutes more.
 
-`signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit 6d3775f it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml, on the read energy and on the pattern run at ss_cold, whose operating point failed at the bench's new reltol and which the next commit (54a77bf) mended.
+`signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit f97f255, with the locked limits beside it, it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml, with 20 of its 21 rows met, the read energy (2.086 pJ) the one failed, every planted fault caught and every figure the same as in the CI run of 54a77bf (183.3 CPU-minutes of user time for the macro's run on 7 cores). The release run of 6d3775f before it had also lost the pattern run at ss_cold, whose operating point failed at the bench's new reltol; 54a77bf mended that.
 
 ## Host port
 
@@ -73,6 +73,6 @@ make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 15 CPU-minutes, nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 186.7 CPU-minutes (30.7 minutes on 8 cores) in the CI run of 54a77bf.
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 11 CPU-minutes (10.7 on a fresh clone of f97f255 with an empty HOME), nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 186.7 CPU-minutes (30.7 minutes on 8 cores) in the CI run of 54a77bf.
 
 Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make offset-far` bisects the far column's own amplifier offset on its extraction and on its schematic, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
