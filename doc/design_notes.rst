@@ -468,7 +468,55 @@ The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a
 Bench run time
 --------------
 
-The CI run of commit 54a77bf (clean clone, empty HOME, 8 cores) took 186.7 CPU-minutes by ``time`` (11,138 s user and 64 s system, 30.7 minutes of wall time), within the 200 CPU-minutes that CI may spend. Up to five runs of ``make crossings`` shared the machine with it for part of that time, which lengthens the spans of its run folders; whether they added to its CPU time was not measured (the measurement below found nothing added by eight runs on eight cores). Those spans, in minutes with the longest run: pattern 69.6 (5 runs, 14.6), access 66.1 (10, 8.0), split 44.3 (125, 1.1), offset 12.9 (150, 0.1), start-up 5.0 (5, 1.2, at the 500 ps step then tried), energy 3.1, leakage 2.0, far column 1.5 (3 runs), snm under 0.1. Against the run of 1f0f6ab (220.4 CPU-minutes, alone on the machine) it saved 34 CPU-minutes, from the pattern bench at reltol=5e-3 and 100 ps, the access bench at trtol=3 and 50 ps, and the split bench's shorter threshold sweep (Simulator settings). The start-up bench has since gone back to 100 ps, which costs about 3 CPU-minutes, so the margin is about 5%. Runs of the same commit have differed by up to 20% on this machine (94e90e7 and 96f8ec7 below), so a slow day could still cross the budget; the next cuts would be the offset bisection's last halvings and the access bench's 57.5 ns record.
+The CI run of commit 54a77bf (clean clone, empty HOME, 8 cores) took 186.7 CPU-minutes by ``time`` (11,138 s user and 64 s system, 30.7 minutes of wall time), within the 200 CPU-minutes that CI may spend. Up to five runs of ``make crossings`` shared the machine with it for part of that time, which lengthens the spans of its run folders; whether they added to its CPU time was not measured (the measurement below found nothing added by eight runs on eight cores). Those spans, in minutes with the longest run: pattern 69.6 (5 runs, 14.6), access 66.1 (10, 8.0), split 44.3 (125, 1.1), offset 12.9 (150, 0.1), start-up 5.0 (5, 1.2, at the 500 ps step then tried), energy 3.1, leakage 2.0, far column 1.5 (3 runs), snm under 0.1. Against the run of 1f0f6ab (220.4 CPU-minutes, alone on the machine) it saved 34 CPU-minutes, from the pattern bench at reltol=5e-3 and 100 ps, the access bench at trtol=3 and 50 ps, and the split bench's shorter threshold sweep (Simulator settings). The start-up bench has since gone back to 100 ps. The CI run of 0ef6df7, alone on the machine, gave the same figures in 185.9 CPU-minutes (11,091 s user and 65 s system, 27.0 minutes of wall time), so the margin is about 7%. Its spans, in CPU-minutes with the longest run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Longest run
+   * - pattern
+     - 5
+     - 61.5
+     - 12.9
+   * - access
+     - 10
+     - 55.4
+     - 6.4
+   * - split
+     - 125
+     - 36.8
+     - 0.9
+   * - offset
+     - 150
+     - 10.0
+     - 0.1
+   * - startup
+     - 5
+     - 8.2
+     - 1.8
+   * - energy
+     - 1
+     - 3.3
+     - 3.3
+   * - leakage
+     - 1
+     - 1.9
+     - 1.9
+   * - far column (signoff/far_column.toml)
+     - 3
+     - 1.3
+     - 0.4
+   * - snm
+     - 5
+     - under 0.1
+     - under 0.1
+
+The planted faults took 125 s of wall time, and the model, logic and flow benches, which are commands and not run folders, are not in the table.
+
+Runs of the same commit have differed by up to 20% on this machine (94e90e7 and 96f8ec7 below), so a slow day could still cross the budget; the next cuts would be the offset bisection's last halvings and the access bench's 57.5 ns record.
 
 The earlier notes held that eight runs side by side inflate each run's CPU time. They do not: eight split runs at tt took 183.9 CPU-seconds one at a time, 192.6 two at a time and 183.9 eight at a time (``signoff sim signoff/unaset.toml split --samples 8 -j N``), so the CPU figure of a run on 8 cores stands for a 2-core machine too, where the same run would take about 95 minutes of wall time against CI's 120.
 

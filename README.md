@@ -56,7 +56,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 
 The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row (11.4 nA), the cell's access and pull-down widths swapped by the read SNM row (60.7 mV), the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. The access grew by 7.9 to 8.3% at tt and 9.5% at ss_cold against the first cut, 1.2 to 1.4% of it from the access bench's faster simulator settings (design notes, Simulator settings). The access bench also prints the largest rise of WLF while SET rises: 2.4 mV at ff_hot and -40 C, 0.7 mV at ff_hot and 105 C and none in the other eight runs. The read energy is the one open row in signoff/pending, at 2.09 pJ against 2 pJ; three rounds of cuts, and the attempts that cost more than they saved, are in the design notes (Read energy).
 
-That run took 186.7 CPU-minutes by `time` (11,138 s user and 64 s system, 30.7 minutes on 8 cores), within the 200 CPU-minutes that CI may spend, after the pattern, access and split benches were set to run faster (design notes, Bench run time). The start-up bench has since gone back from a 500 to a 100 ps step, which costs about 3 CPU-minutes more.
+That run took 186.7 CPU-minutes by `time` (30.7 minutes on 8 cores), within the 200 CPU-minutes that CI may spend, after the pattern, access and split benches were set to run faster (design notes, Bench run time). The CI run of 0ef6df7, with the start-up bench back at a 100 ps step and nothing else on the machine, gave the same figures in 185.9 CPU-minutes (11,091 s user and 65 s system, 27.0 minutes).
 
 `signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit f97f255, with the locked limits beside it, it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml, with 20 of its 21 rows met, the read energy (2.086 pJ) the one failed, every planted fault caught and every figure the same as in the CI run of 54a77bf (183.3 CPU-minutes of user time for the macro's run on 7 cores). The release run of 6d3775f before it had also lost the pattern run at ss_cold, whose operating point failed at the bench's new reltol; 54a77bf mended that.
 
@@ -73,6 +73,6 @@ make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 11 CPU-minutes (10.7 on a fresh clone of f97f255 with an empty HOME), nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 186.7 CPU-minutes (30.7 minutes on 8 cores) in the CI run of 54a77bf.
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 11 CPU-minutes (10.7 on a fresh clone of f97f255 with an empty HOME), nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest and FLOW_HOME, and took 185.9 CPU-minutes (27.0 minutes on 8 cores) in the CI run of 0ef6df7.
 
 Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make offset-far` bisects the far column's own amplifier offset on its extraction and on its schematic, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
