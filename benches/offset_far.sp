@@ -20,11 +20,14 @@ Xbpre preb prein vbench 0 sg13g2_buf_8
 
 * every word line off; FS is pulled low from 0.4 ns by a kit NMOS in place of a selected row's stacks,
 * so that the column's own detector and fast set raise SET on its drawn lane, as in a read
-Vfsg fsg 0 pwl(0 0 400p 0 450p {vdd})
+Vfsg fsg_src 0 pwl(0 0 400p 0 450p {vdd})
+Xbfsg fsg fsg_src vbench 0 sg13g2_buf_2
 Xfsp fs fsg 0 0 sg13_lv_nmos w=2u l=0.13u
 
 * far column with read enable on and no write; WLF stays low as the word lines are off
 Xfar bl blb fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb set 0 fslow 0 0 0 vdd q vdd 0 column_far
+* Q loaded as in the macro benches: a kit flip-flop's D pin, held in reset, and 10 fF
+Xff qff 0 q 0 vbench 0 sg13g2_dfrbpq_1
 Xcq q 0 cparasitic c=10f
 * the other 15 amplifiers' tails and decoupling gates and their SET wiring, as in the offset bench
 XCset set 0 cparasitic c=80f

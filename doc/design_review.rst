@@ -164,7 +164,7 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
    * - R33
      - medium
      - SET crossed BLB alone and BLB carried 3% more capacitance.
-     - Mirrored precharge, SET and VDD from the centre line; BLB now 0.8% over BL. One nominal offset bisection on the far column's own amplifier: +1.48 mV extracted against -0.03 mV on the schematic at tt.
+     - Mirrored precharge, SET and VDD from the centre line; BLB now 0.8% over BL. One nominal offset bisection on the far column's own amplifier: +0.92 mV extracted against -0.03 mV on the schematic at tt.
      - far_column extraction; ``make offset-far`` (benches/offset_far.sp); design notes, Drawn core.
    * - R34
      - medium
