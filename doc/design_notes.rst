@@ -180,7 +180,7 @@ The far column and replica column were redrawn with the second-cut cells (layout
 
 The SET driver's supply reaches the VDD strap 54.6 um from the top pin and 15.5 um from the bottom one, which is 0.56 Ohm of strap, in series with about 0.76 Ohm of Metal3 link and the fast-set tier's 0.3 um Metal1 rail. SET rises at about 14 V/ns into about 80 fF, so the fast-set PMOS draws about 1.2 mA at the edge, and the strap and link drop about 1.6 mV. The Metal1 rail's share was not computed. The capacitance-only extraction cannot show the drop, so this estimate stands in for it. The kit's antenna deck (antenna.drc, KLayout 0.30.8, one thread, 2.1 CPU-seconds) was run on the drawn core of this release (build/layout/column_far.gds from ``make layout`` at commit 1320368, whose layout script CI has since run unchanged) and reported no item in any of its 31 rules. It is run by hand, not in CI.
 
-The offset that the drawing adds was bisected once on the far column's own amplifier (``make offset-far``: benches/offset_far.sp, tt, nominal devices, FS pulled low through a kit buffer and NMOS so that the column's own precharge, detector and fast set raise SET on its drawn lane, Q loaded by a kit flip-flop and 10 fF, the split coupled onto the floating bitlines as in the offset bench). The extracted column gives +0.92 mV (the amplifier favours BL) and its schematic -0.03 mV, so the drawing adds about 1 mV of systematic offset, against the 12 mV sigma limit and a measured sigma of 9.6 to 10.1 mV. The bitlines' 0.8% capacitance difference and SET's lane are the candidates; the run does not separate them. A first version of the deck drove the FS pull-down's gate straight from its source and loaded Q with 10 fF alone; it gave +1.48 mV, so the figure moves by about half a millivolt with SET's edge.
+The offset that the drawing adds was bisected once on the far column's own amplifier (``make offset-far``: benches/offset_far.sp, tt, nominal devices, FS pulled low through a kit buffer and NMOS so that the column's own precharge, detector and fast set raise SET on its drawn lane, Q loaded by a kit flip-flop and 10 fF, the split coupled onto the floating bitlines as in the offset bench). The extracted column gives +0.92 mV (the amplifier favours BL) and its schematic -0.03 mV, so the drawing adds about 1 mV of systematic offset, against the 12 mV sigma limit and a measured sigma of 9.6 to 10.1 mV. The bitlines' 0.8% capacitance difference and SET's lane are the candidates; the run does not separate them. A first version of the deck drove the FS pull-down's gate straight from its source and loaded Q with 10 fF alone; it gave +1.48 mV, so the bench's drive and load move the figure by about half a millivolt; the two changes were not run apart.
 
 WLF is still falling when SET rises, pulled low by the selected row's set generator through the drawn line: in the read of word 15 at tt and 105 C it was at 0.39 V when SET began to rise and at 0.02 V 100 ps after SET reached 90%. The access bench prints wlf_bump_mv, the largest rise of WLF above its running minimum from SET's 10% crossing to 100 ps after its 90% crossing, over its reads; a bump from the 0.41 fF left between the lanes would show as a reversal of that fall. The run at tt (105 C, ``signoff sim signoff/unaset.toml access --corner tt``) gave 0.00 mV: WLF fell monotonically through the edge. The most that 0.41 fF could couple onto WLF's 19 fF if it floated is about 26 mV.
 
