@@ -51,22 +51,14 @@ module unaset_port (
         end
 
     // Chip select
-    // CSB is low while the two toggles differ. The falling-edge toggle starts the macro cycle
-    // and the rising-edge one ends it. Only one of them moves at a time, so the XNOR cannot glitch.
-    // Assert rst_n only while the port is idle, because a reset while CSB is low cuts the macro
-    // cycle short and can lose the word being written.
-    logic started;
-    logic finished;
-
-    always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n)      started <= 1'b0;
-        else if (launched) started <= !started;
-
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) finished <= 1'b0;
-        else          finished <= started;
-
-    assign csb = (started == finished);
+    // CSB is low while clk is low in the cycle after a request edge, so it falls at the falling
+    // edge and rises at the next rising edge. It is one kit gate, CSB = NAND(!clk, launched), so
+    // that synthesis cannot split it. launched moves only just after a rising edge, while clk
+    // high holds CSB high, and clk falls only while launched is steady, so the two inputs never
+    // move together. A reset clears launched and can only raise CSB. Assert rst_n only while the
+    // port is idle, because a reset while CSB is low cuts the macro cycle short and can lose the
+    // word being written.
+    sg13g2_nand2b_2 csb_gate (.A_N(clk), .B(launched), .Y(csb));
 
     // Read data
     always_ff @(posedge clk or negedge reset_n)
