@@ -5,8 +5,20 @@ create_clock -name clk -period $clk_period [get_ports clk]
 
 # CSB falls on the falling edge of clk and rises on the next rising edge, so it
 # is forwarded as a copy of clk. Its propagated latency then holds the whole
-# path from clk through the falling-edge flop to the pin.
+# path from clk through the CSB gate to the pin.
 create_generated_clock -name csb -source [get_ports clk] -edges {1 2 3} [get_ports csb]
+
+# The CSB gate passes the low clock while launched is 1, so launched must move
+# only while clk is high at the gate: after clk rises there and before it
+# falls. OpenSTA infers no clock gating check on this gate, so two data checks
+# time it. A data check pairs the launch with the related edge of the cycle
+# before, so the setup check is moved to the falling edge after the launch and
+# the hold check to the rising edge of the launch itself. OpenSTA warns that
+# csb_gate/B is not a path endpoint, and applies both to the data checks.
+set_data_check -rise_from [get_pins csb_gate/A_N] -to [get_pins csb_gate/B] -hold 0.0
+set_data_check -fall_from [get_pins csb_gate/A_N] -to [get_pins csb_gate/B] -setup 0.0
+set_multicycle_path -setup 1 -to [get_pins csb_gate/B]
+set_multicycle_path -hold -1 -to [get_pins csb_gate/B]
 
 # Macro inputs against the CSB fall. The macro is ready again within its 5 ns
 # cycle and CSB falls once a period, so no fall comes before READY and the fall

@@ -22,6 +22,39 @@ LOGS = "logs/ihp-sg13g2/unaset_port/base"
 # CSB is a clock output, so it is the one endpoint without a check
 CLOCK_OUTPUTS = {"csb"}
 
+# Warnings that the flow and the timing runs may give, each with the reason it is harmless.
+# Any other line with a warning fails the run.
+LISTED_WARNINGS = [
+    (r"\[WARNING DRT-0349\] LEF58_ENCLOSURE with no CUTCLASS is not supported\. Skipping for layer \w+",
+     "via enclosure rules of the kit's technology LEF that the detailed router can't read; it checks the rest"),
+    (r"\[WARNING GUI-0010\] File path does not end with a valid extension, new path is: \S+\.webp\.png",
+     "pictures of the report stage, written as PNG"),
+    (r"\[WARNING GUI-0066\] Heat map \"(IR Drop|Routing Congestion)\" has not been populated with data\.",
+     "pictures of maps that the flow does not compute"),
+    (r"\[WARNING GUI-0076\] QStandardPaths: XDG_RUNTIME_DIR not set, defaulting to '\S+'",
+     "the report stage's GUI without a display"),
+    (r"\[WARNING IFP-0028\] Core area lower left \([\d.]+, [\d.]+\) snapped to \([\d.]+, [\d.]+\)\.",
+     "the core's corner moved onto the placement grid"),
+    (r"\[WARNING EST-0027\] no estimated parasitics\. Using wire load models\.",
+     "the floorplan's timing, before anything is placed"),
+    (r"\[WARNING FLW-0010\] more than one clock found\. Skipping sdc update\.",
+     "the flow's SDC update after global route, which handles one clock; flow/timing.tcl reads flow/constraint.sdc"),
+    (r"\[WARNING CTS-0105\] Net \"\w+\" already has clock buffer output\d+\. Skipping\.\.\.",
+     "the output buffer of the csb port, which clock tree synthesis leaves in place"),
+    (r"\[WARNING STA-1551\] \S+ line \d+, 'csb_gate/B' is not a valid endpoint\.",
+     "the multicycles of the CSB gate's data checks, which OpenSTA applies to those checks (flow/constraint.sdc)"),
+    (r"Warning: There is 1 output port missing set_output_delay\.",
+     "csb, the clock output, in the floorplan's check, which gives no names; the timing runs name it"),
+    (r"Warning: There is 1 unconstrained endpoint\.",
+     "csb, the clock output, in the floorplan's check, which gives no names; the timing runs name it"),
+]
+
+# Path groups that each corner's report must hold, in setup and in hold
+PATH_GROUPS = ("clk", "csb", "asynchronous")
+
+# Kinds of path that flow/timing.tcl reports by name, each with a setup and a hold path
+PATH_KINDS = ("csb_gate", "soc_inputs", "reset", "macro_output", "macro_inputs", "soc_outputs")
+
 
 class FlowError(Exception):
     pass
@@ -29,19 +62,67 @@ class FlowError(Exception):
 
 # Report parsing
 
+def check_warnings(text, where):
+    """Fails on any warning line of text that LISTED_WARNINGS does not hold."""
+    for line in text.splitlines():
+        if "warning" not in line.lower():
+            continue
+        if not any(re.fullmatch(pattern, line.strip()) for pattern, _ in LISTED_WARNINGS):
+            raise FlowError(f"{where}: unlisted warning: {line.strip()}")
+
+
+def check_logs(logs):
+    """Warnings and errors in the flow's logs, from {log name: text}."""
+    if not logs:
+        raise FlowError("the flow left no logs")
+    for name, text in sorted(logs.items()):
+        check_warnings(text, name)
+        error = re.search(r"^(Error|ERROR|\[ERROR).*$", text, re.M)
+        if error:
+            raise FlowError(f"{name}: {error.group(0)}")
+
+
 def parse_timing(text, corner):
     """Worst setup and hold slack (ns) from one corner's timing report."""
     if f"flow timing corner {corner}\n" not in text:
         raise FlowError(f"timing report is not for corner {corner}")
 
+    # check_setup names what it finds, so only the clock outputs may be unconstrained
     warnings = re.findall(r"^Warning: There (?:is|are) (\d+) (.+?)\.\n((?:  \S.*\n)*)", text, re.M)
     for count, what, names in warnings:
         names = set(names.split())
         if what.startswith("unconstrained endpoint") and names <= CLOCK_OUTPUTS and len(names) == int(count):
             continue
         raise FlowError(f"corner {corner}: {count} {what} ({' '.join(sorted(names)) or 'unnamed'})")
-    if re.search(r"^(Error|\[ERROR)", text, re.M):
+    check_warnings(re.sub(r"^Warning: There (?:is|are) \d+ .+?\.\n(?:  \S.*\n)*", "", text, flags=re.M),
+                   f"corner {corner}")
+    if re.search(r"^(Error|ERROR|\[ERROR)", text, re.M):
         raise FlowError(f"corner {corner}: the timing run reported an error")
+
+    # The worst path of every group, in setup and in hold
+    groups = set(re.findall(r"^Path Group: (\S+)\nPath Type: (max|min)$", text, re.M))
+    for group in PATH_GROUPS:
+        for kind in ("max", "min"):
+            if (group, kind) not in groups:
+                raise FlowError(f"corner {corner}: no {kind} path in group {group}")
+
+    # Every kind of path, in setup and in hold
+    sections = dict(re.findall(r"^flow paths (\w+)\n(.*?)(?=^flow |^worst slack |\Z)", text, re.M | re.S))
+    for kind in PATH_KINDS:
+        section = sections.get(kind, "")
+        for check in ("min_delay/hold", "max_delay/setup"):
+            if not re.search(rf"^{check} group \S+\n\n(?:.*\n){{3}}\S.*\s-?\d+\.\d+ \((?:MET|VIOLATED)\)$", section, re.M):
+                raise FlowError(f"corner {corner}: no {check.split('/')[1]} path of kind {kind}")
+
+    # CSB's latency at its fall, propagated through the routed clock tree
+    latency = re.search(r"^flow csb latency\n.*?^\s+\S+\s+\S+\s+clock csb \(fall edge\)\n"
+                        r"\s+(\S+)\s+\S+\s+clock network delay \((\w+)\)$", text, re.M | re.S)
+    if not latency:
+        raise FlowError(f"corner {corner}: no CSB latency in the report")
+    if latency.group(2) != "propagated":
+        raise FlowError(f"corner {corner}: CSB latency is {latency.group(2)}, not propagated")
+    if not float(latency.group(1)) > 0:
+        raise FlowError(f"corner {corner}: CSB latency is {latency.group(1)} ns")
 
     slack = {}
     for kind in ("max", "min"):
@@ -143,6 +224,7 @@ def flow(work, rtl):
         run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")], report, work, corner_env)
         reports[corner] = read(report)
 
+    check_logs({log.name: log.read_text() for log in sorted((work / LOGS).glob("*.log"))})
     setup, hold = worst_slack(reports)
     violations = parse_route(read(work / REPORTS / "5_route_drc.rpt"), read(work / LOGS / "5_2_route.log"))
     return setup, hold, violations

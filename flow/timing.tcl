@@ -18,5 +18,30 @@ check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -
 puts "flow timing corner $corner"
 report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 4
 report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 4
+
+# The worst setup and hold path of each kind, so that a kind that is not timed shows
+foreach {kind from to} {
+  csb_gate     {}                                  {csb_gate/B}
+  soc_inputs   {req we addr[*] wdata[*]}           {}
+  reset        {rst_n}                             {}
+  macro_output {q[*]}                              {}
+  macro_inputs {}                                  {web a[*] d[*]}
+  soc_outputs  {}                                  {rdata[*] rvalid}
+} {
+  puts "flow paths $kind"
+  set ends {}
+  if {$from ne {}} { lappend ends -from [get_ports $from] }
+  if {$to eq {csb_gate/B}} {
+    lappend ends -to [get_pins $to]
+  } elseif {$to ne {}} {
+    lappend ends -to [get_ports $to]
+  }
+  report_checks -path_delay min_max -corner $corner -format end -digits 4 {*}$ends
+}
+
+# CSB's latency at its falling edge, which must come from the routed clock tree
+puts "flow csb latency"
+report_checks -to [get_ports web] -path_delay max -corner $corner -format full -digits 4
+
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -40,6 +40,58 @@ def test_setup_from_fast_and_hold_from_slow():
     assert run_flow.worst_slack(reports("second")) == (0.2654, -0.0321)
 
 
+def test_recorded_routed_reports():
+    routed = reports("routed")
+    assert run_flow.parse_timing(routed["slow"], "slow") == (0.6721, 0.2224)
+    assert run_flow.parse_timing(routed["fast"], "fast") == (1.0208, 0.1249)
+    assert run_flow.worst_slack(routed) == (0.6721, 0.1249)
+
+
+@pytest.mark.parametrize("name", ["unlisted_warning", "missing_group", "zero_latency"])
+def test_faulty_report_fails(name):
+    with pytest.raises(FlowError):
+        run_flow.parse_timing((CASES / f"timing_{name}_slow.rpt").read_text(), "slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0.4903    6.7403   clock network delay (propagated)", "0.4903    6.7403   clock network delay (ideal)"),
+    ("flow paths soc_outputs\n", "flow paths soc_output\n"),
+    ("flow paths macro_output\nmin_delay/hold group clk\n", "flow paths macro_output\nNo paths found.\n"),
+    ("flow csb latency\n", ""),
+])
+def test_routed_report_without_latency_or_kind_fails(old, new):
+    text = reports("routed")["slow"]
+    assert text.count(old) == 1
+    with pytest.raises(FlowError):
+        run_flow.parse_timing(text.replace(old, new), "slow")
+
+
+def test_recorded_log_warnings_pass():
+    run_flow.check_logs({"flow_warnings.log": (CASES / "flow_warnings.log").read_text()})
+
+
+@pytest.mark.parametrize("line", [
+    "[WARNING RSZ-0062] Unable to repair all setup violations.",
+    "Warning: Resizing cell $auto$ with no liberty model.",
+    "[WARNING STA-1551] constraint.sdc line 3, 'web' is not a valid endpoint.",
+    "[ERROR GRT-0118] Routing congestion too high.",
+])
+def test_unlisted_log_warning_or_error_fails(line):
+    text = (CASES / "flow_warnings.log").read_text() + line + "\n"
+    with pytest.raises(FlowError):
+        run_flow.check_logs({"flow_warnings.log": text})
+
+
+def test_no_logs_fails():
+    with pytest.raises(FlowError):
+        run_flow.check_logs({})
+
+
+def test_every_listed_warning_has_a_reason():
+    for pattern, reason in run_flow.LISTED_WARNINGS:
+        assert pattern and len(reason.split()) >= 4
+
+
 def test_route_violations_and_antennas_add():
     log = (CASES / "route_two.log").read_text()
     assert run_flow.parse_route((CASES / "route_drc_two.rpt").read_text(), log) == 3

@@ -36,6 +36,19 @@ def test_reset_figure():
     assert run_logic.parse(text, "logic.reset_unknowns") == 1
 
 
+def test_timing_figure():
+    text = ("unaset: setup violated at 310.510 ns\n"
+            "timing bench: SETUP     0.290 ns (outside) write 1 violations  ok\n"
+            "timing bench: 30 cases, 0 failed, 10 violations in all\n"
+            "logic.timing_failures = 0\n")
+    assert run_logic.parse(text, "logic.timing_failures") == 0
+
+
+def test_three_benches_three_figures():
+    assert [figure for _, _, figure in run_logic.BENCHES] == [
+        "logic.failures", "logic.reset_unknowns", "logic.timing_failures"]
+
+
 @pytest.mark.parametrize("line", [
     "logic.failures = ",
     "logic.failures = x",
