@@ -171,6 +171,49 @@ def parse_route(drc_report, route_log):
     return count + int(antennas[-1])
 
 
+# Gate-level reset bench
+
+KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
+
+def icarus_sdf(text):
+    """OpenSTA's SDF in a form that Icarus reads: the corner's late delays alone, no conditional paths.
+
+    OpenSTA writes each delay as (early::late) with no typical value, which Icarus takes as
+    undefined, and it can't parse the conditions of the mux select paths, whose unconditional
+    path stays.
+    """
+    text = re.sub(r"([-0-9.]+)::([-0-9.]+)", r"\2", text)
+    return re.sub(r"\n\s*\(COND [^\n]*\n\s*\(IOPATH [^\n]*\)\)", "", text)
+
+
+def parse_runts(text):
+    """CSB low pulses shorter than 0.5 ns that the gate-level reset bench counted."""
+    found = re.findall(r"^csb_runts = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"the gate-level reset bench printed {len(found)} csb_runts lines")
+    return int(found[0])
+
+
+def gate_reset(work, env):
+    """Runts of CSB in the routed netlist with each corner's SDF, summed over the corners."""
+    if not env.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    cells = Path(env["PDK_ROOT"]) / KIT_VERILOG
+    image = work / "gate_reset_tb.vvp"
+    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-s", "gate_reset_tb", "-o", str(image),
+         str(work / RESULTS / "6_final.v"), str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v"),
+         str(ROOT / "tb" / "gate_reset_tb.sv")], work / "gate_reset_build.log", work, env)
+    runts = 0
+    for corner in CORNERS:
+        sdf = work / f"{corner}_icarus.sdf"
+        sdf.write_text(icarus_sdf(read(work / f"{corner}.sdf")))
+        log = work / f"gate_reset_{corner}.log"
+        run(["vvp", "-n", str(image), f"+sdf={sdf}"], log, work, env)
+        runts += parse_runts(read(log))
+    return runts
+
+
 # Flow and timing runs
 
 def run(command, log, cwd, env):
@@ -216,7 +259,7 @@ def flow(work, rtl):
         corner_env = dict(env, FLOW_CORNER=corner, FLOW_LIBERTY=libraries[corner.upper()],
                           FLOW_ODB=str(work / RESULTS / "6_final.odb"),
                           FLOW_SPEF=str(work / RESULTS / "6_final.spef"),
-                          FLOW_SDC=str(FLOW / "constraint.sdc"))
+                          FLOW_SDC=str(FLOW / "constraint.sdc"), FLOW_SDF=str(work / f"{corner}.sdf"))
         for name in ("FLOW_ODB", "FLOW_SPEF"):
             if not Path(corner_env[name]).is_file():
                 raise FlowError(f"missing {corner_env[name]}")
@@ -227,7 +270,8 @@ def flow(work, rtl):
     check_logs({log.name: log.read_text() for log in sorted((work / LOGS).glob("*.log"))})
     setup, hold = worst_slack(reports)
     violations = parse_route(read(work / REPORTS / "5_route_drc.rpt"), read(work / LOGS / "5_2_route.log"))
-    return setup, hold, violations
+    runts = gate_reset(work, env)
+    return setup, hold, violations, runts
 
 
 def main():
@@ -239,7 +283,7 @@ def main():
 
     start = time.monotonic()
     try:
-        setup, hold, violations = flow(args.work.resolve(), args.rtl.resolve())
+        setup, hold, violations, runts = flow(args.work.resolve(), args.rtl.resolve())
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -248,6 +292,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"csb_runts = {runts}")
     print(f"flow run took {usage.ru_utime + usage.ru_stime:.0f} CPU-s and {time.monotonic() - start:.0f} s of wall time")
     return 0
 

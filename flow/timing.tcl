@@ -45,3 +45,6 @@ report_checks -to [get_ports web] -path_delay max -corner $corner -format full -
 
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Delays of the routed netlist at this corner, for the gate-level reset bench
+write_sdf -corner $corner -digits 4 $::env(FLOW_SDF)

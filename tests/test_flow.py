@@ -92,6 +92,27 @@ def test_every_listed_warning_has_a_reason():
         assert pattern and len(reason.split()) >= 4
 
 
+def test_sdf_for_icarus():
+    text = run_flow.icarus_sdf((CASES / "routed_excerpt.sdf").read_text())
+    assert "::" not in text and "COND" not in text
+    assert "(IOPATH A_N Y (0.1162) (0.1391))" in text
+    assert "(IOPATH S X (0.2121) (0.2637))" in text
+    assert "(REMOVAL (posedge RESET_B) (posedge CLK) (-0.2639))" in text
+    assert text.count("(CELL\n") == 4
+
+
+def test_runts_figure():
+    text = "gate reset bench: 121 resets, 200 CSB falls for 200 expected, 0 shorter than 0.5 ns\ncsb_runts = 0\n"
+    assert run_flow.parse_runts(text) == 0
+    assert run_flow.parse_runts(text.replace("csb_runts = 0", "csb_runts = 98")) == 98
+
+
+@pytest.mark.parametrize("text", ["", "csb_runts = 0\ncsb_runts = 0\n", "csb_runts = x\n"])
+def test_garbled_runts_fail(text):
+    with pytest.raises(FlowError):
+        run_flow.parse_runts(text)
+
+
 def test_route_violations_and_antennas_add():
     log = (CASES / "route_two.log").read_text()
     assert run_flow.parse_route((CASES / "route_drc_two.rpt").read_text(), log) == 3
