@@ -171,6 +171,49 @@ def parse_route(drc_report, route_log):
     return count + int(antennas[-1])
 
 
+# CSB gate in the routed netlist
+
+def instances(netlist):
+    """{instance: (cell, {pin: net})} of a flat Verilog netlist of kit cells."""
+    found = {}
+    for cell, name, pins in re.findall(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", netlist, re.M | re.S):
+        found[name.lstrip("\\")] = (cell, dict(re.findall(r"\.(\w+)\(([^()]*)\)", pins)))
+    return found
+
+
+def check_csb_gate(netlist):
+    """CSB must come from one kit NAND of the inverted clock and a flip-flop, through buffers only.
+
+    Synthesis or the repair steps could otherwise split the gate or put logic after it, and
+    CSB could then glitch where the gate alone cannot.
+    """
+    cells = instances(netlist)
+    drivers = {net.strip(): (name, cell, pin) for name, (cell, pins) in cells.items()
+               for pin, net in pins.items() if pin in ("X", "Y", "Q")}
+
+    def source(net, what):
+        # The first cell that is not a buffer, back from net, and its output pin
+        for _ in range(8):
+            if net not in drivers:
+                return None, None, net
+            name, cell, pin = drivers[net]
+            if not re.fullmatch(r"sg13g2_buf_\d+", cell):
+                return name, cell, pin
+            net = cells[name][1]["A"].strip()
+        raise FlowError(f"routed netlist: {what} runs through more than 8 buffers")
+
+    gate, cell, _ = source("csb", "csb")
+    if gate != "csb_gate" or not re.fullmatch(r"sg13g2_nand2b_\d+", cell or ""):
+        raise FlowError(f"routed netlist: csb comes from {gate or 'no cell'} ({cell}), not the NAND csb_gate")
+    pins = cells["csb_gate"][1]
+    flop, flop_cell, flop_pin = source(pins.get("B", "").strip(), "the CSB gate's B")
+    if not (re.fullmatch(r"sg13g2_df\w+", flop_cell or "") and flop_pin == "Q"):
+        raise FlowError(f"routed netlist: the CSB gate's B comes from {flop or 'no cell'} ({flop_cell}), not a flip-flop")
+    clock, _, port = source(pins.get("A_N", "").strip(), "the CSB gate's A_N")
+    if clock is not None or port != "clk":
+        raise FlowError(f"routed netlist: the CSB gate's A_N comes from {clock or port}, not clk through buffers")
+
+
 # Gate-level reset bench
 
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -270,6 +313,7 @@ def flow(work, rtl):
     check_logs({log.name: log.read_text() for log in sorted((work / LOGS).glob("*.log"))})
     setup, hold = worst_slack(reports)
     violations = parse_route(read(work / REPORTS / "5_route_drc.rpt"), read(work / LOGS / "5_2_route.log"))
+    check_csb_gate(read(work / RESULTS / "6_final.v"))
     runts = gate_reset(work, env)
     return setup, hold, violations, runts
 

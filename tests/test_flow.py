@@ -92,6 +92,25 @@ def test_every_listed_warning_has_a_reason():
         assert pattern and len(reason.split()) >= 4
 
 
+def test_recorded_csb_gate():
+    run_flow.check_csb_gate((CASES / "routed_csb.v").read_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sg13g2_nand2b_2 csb_gate", "sg13g2_nand2_2 csb_gate"),
+    ("sg13g2_nand2b_2 csb_gate", "sg13g2_nand2b_2 csb_nand"),
+    ("sg13g2_buf_1 output45", "sg13g2_inv_1 output45"),
+    ("sg13g2_buf_4 clkbuf_1_0__f_clk", "sg13g2_inv_1 clkbuf_1_0__f_clk"),
+    ("sg13g2_dfrbpq_1 \\launched$_DFF_PN0_  (.RESET_B(net105),\n    .D(net21),\n    .Q(launched)",
+     "sg13g2_mux2_1 \\launched$_DFF_PN0_  (.S(net105),\n    .A0(net21),\n    .X(launched)"),
+])
+def test_csb_not_from_one_gate_fails(old, new):
+    text = (CASES / "routed_csb.v").read_text()
+    assert old in text
+    with pytest.raises(FlowError):
+        run_flow.check_csb_gate(text.replace(old, new))
+
+
 def test_sdf_for_icarus():
     text = run_flow.icarus_sdf((CASES / "routed_excerpt.sdf").read_text())
     assert "::" not in text and "COND" not in text
