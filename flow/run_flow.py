@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow of the host port, with its slack and route figures."""
+"""Stock ORFS flow of the host port: slack, route figures and a gate-level reset run of the routed netlist."""
 
 import argparse
 import math
