@@ -27,6 +27,12 @@ BITLINE_SINK_UA = 20.0
 FS_SINK_UA = 40.0
 FS_START_DROP = 0.010
 READ_WORD = 15
+INVERTER_N_UM = 1.0
+INVERTER_P_UM = 2.0
+GATE_WIRE_FF = 20.0
+LATCH_STEP_MV = 5.0
+MINIMUM_LENGTH_UM = 0.13
+Q_LOAD_FF = 10.0
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                     r"Unable to open|no such vector|IC on non-existent node|Too (few|many) parameters|"
                     r"could not find|unknown subckt", re.I | re.M)
@@ -123,6 +129,154 @@ def mismatch_header(text):
     if not pattern.search(text):
         raise BenchError("the header loads no cornerMOSlv.lib section, so no mismatch models can be chosen")
     return pattern.sub(r"\1_mismatch", text)
+
+
+# Flat netlist
+class Flat:
+    """Devices and capacitors of a subcircuit with every level below it expanded, nets named by path."""
+
+    def __init__(self, text, top):
+        self.subckts = {}
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                self.subckts[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                self.subckts[current][1].append(words)
+        self.devices = []
+        self.capacitors = {}
+        if top.lower() not in self.subckts:
+            raise BenchError(f"no subcircuit {top} to flatten")
+        self.expand(top.lower(), {}, "")
+
+    def expand(self, name, ports, prefix):
+        formal, body = self.subckts[name]
+
+        def net(node):
+            node = node.lower()
+            if node in ("0", "gnd"):
+                return "0"
+            return ports.get(node, prefix + node)
+
+        for words in body:
+            element = words[0].lower()
+            settings = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
+            nodes = [word for word in words[1:] if "=" not in word]
+            if element.startswith("x"):
+                model = nodes[-1].lower()
+                nodes = nodes[:-1]
+                if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                    width = spice_number(settings["w"]) * 1e6 * float(settings.get("m", "1"))
+                    length = spice_number(settings["l"]) * 1e6
+                    drain, gate, source, _ = (net(node) for node in nodes)
+                    self.devices.append({"name": prefix + element, "drain": drain, "gate": gate, "source": source,
+                                         "width": width, "length": length})
+                elif model == "cparasitic":
+                    self.add_capacitor(net(nodes[0]), net(nodes[1]), spice_number(settings["c"]))
+                elif model in self.subckts:
+                    inner = dict(zip(self.subckts[model][0], (net(node) for node in nodes)))
+                    self.expand(model, inner, f"{prefix}{element}.")
+            elif element.startswith("c") and len(nodes) >= 3:
+                self.add_capacitor(net(nodes[0]), net(nodes[1]), spice_number(nodes[2]))
+
+    def add_capacitor(self, first, second, farads):
+        for node in (first, second):
+            self.capacitors[node] = self.capacitors.get(node, 0.0) + farads * 1e15
+
+    def device(self, name):
+        for device in self.devices:
+            if device["name"] == name.lower():
+                return device
+        raise BenchError(f"the flat netlist has no device {name}")
+
+    def load(self, net):
+        """Gate width (scaled to the minimum length), drain width and wire capacitance on a net."""
+        net = net.lower()
+        if not any(net in (device["drain"], device["gate"], device["source"]) for device in self.devices):
+            raise BenchError(f"no device touches net {net}")
+        gate = sum(device["width"] * device["length"] / MINIMUM_LENGTH_UM
+                   for device in self.devices if device["gate"] == net)
+        drain = sum(device["width"] for device in self.devices
+                    if net in (device["drain"], device["source"]) and device["gate"] != net)
+        return gate, drain, self.capacitors.get(net, 0.0)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+DUT = "xdut."
+
+
+def stage(flat, net, edge, drivers, settle=False, extra_ff=0.0):
+    """A gate stage from its output net and the devices in series that pull it, named in the flat netlist."""
+    widths = [flat.device(DUT + name)["width"] for name in drivers]
+    gate, drain, wire = flat.load(net if net == "q0" else DUT + net)
+    return {"edge": edge, "drive_um": 1.0 / sum(1.0 / width for width in widths), "drain_um": drain,
+            "gate_um": gate, "wire_ff": wire + extra_ff, "settle": settle}
+
+
+# Read of word 15 from standby: the rails of A0 and A1 go through the low predecoder and its
+# WLEN stack, those of A2 and A3 through the high one, and the slower branch sets the word line.
+CONTROL_STAGES = [("xctl.csbb", "rise", ["xctl.xmp0"]),
+                  ("xctl.startb", "fall", ["xctl.xmn5a", "xctl.xmn5b", "xctl.xmn5c"]),
+                  ("xctl.n3", "rise", ["xctl.xmp6a"]),
+                  ("relb", "fall", ["xctl.xmn14a", "xctl.xmn14b"])]
+WORD_LINE_STAGES = [("xdec.xwl15.wlb", "fall", ["xdec.xwl15.xmn1a", "xdec.xwl15.xmn1b"]),
+                    ("wl15", "rise", ["xdec.xwl15.xmp2"])]
+
+
+def front_end_paths(flat):
+    paths = {}
+    for bit in range(4):
+        rail = [(f"at{bit}", "rise", [f"xla{bit}.xmpta", f"xla{bit}.xmptb"])]
+        if bit < 2:
+            decode = [("xdec.xlow.pb3", "fall", ["xdec.xlow.xmn3a", "xdec.xlow.xmn3b", "xdec.xlow.xmn3c"]),
+                      ("xdec.pl3", "rise", ["xdec.xlow.xmp3d"])]
+        else:
+            decode = [("xdec.xhigh.pb3", "fall", ["xdec.xhigh.xmn3a", "xdec.xhigh.xmn3b"]),
+                      ("xdec.ph3", "rise", ["xdec.xhigh.xmp3d"])]
+        paths[f"a{bit}"] = [stage(flat, *step) for step in CONTROL_STAGES + rail + decode + WORD_LINE_STAGES]
+    return paths
+
+
+def output_paths(flat, q_load_ff):
+    """Sense node at VDD/2 to Q of column 0, for a read of 1 (SLB falls) and of 0 (SL falls)."""
+    latch = "xcol0.xout."
+    one = [(latch + "slbn", "rise", [latch + "xmp2"]),
+           (latch + "setn", "fall", [latch + "xmn3", latch + "xmn4"]),
+           (latch + "hold", "rise", [latch + "xmp7"]),
+           (latch + "holdb", "fall", [latch + "xmn9", latch + "xmn10"])]
+    zero = [(latch + "sln", "rise", [latch + "xmp1"]),
+            (latch + "rstn", "fall", [latch + "xmn5", latch + "xmn6"]),
+            (latch + "holdb", "rise", [latch + "xmp9"])]
+    return {"read_one": [stage(flat, *step) for step in one] + [stage(flat, "q0", "rise", [latch + "xmp11"], True, q_load_ff)],
+            "read_zero": [stage(flat, *step) for step in zero] + [stage(flat, "q0", "fall", [latch + "xmn11"], True, q_load_ff)]}
+
+
+def macro_flat(run):
+    """The macro with a kit flip-flop's D pin on Q0, as the benches load it."""
+    wrapper = (".subckt model_macro q0 vdd\nXdut csb web a0 a1 a2 a3 " + " ".join(f"d{bit}" for bit in range(16)) + " q0 "
+               + " ".join(f"q{bit}" for bit in range(1, 16)) + " vdd 0 unaset\nXff0 ff0 0 q0 0 vdd 0 sg13g2_dfrbpq_1\n"
+               ".ends model_macro\n")
+    return Flat(run.levels.read_text() + run.cells + wrapper, "model_macro")
 
 
 def front_end_circuit():
@@ -226,10 +380,15 @@ def capacitance(run, droop):
     run.simulate("capacitance", run.deck("capacitance.sp", BL_UA=BITLINE_SINK_UA, FS_UA=FS_SINK_UA,
                                          CELL_STATES="\n".join(states)))
     waves = measure.read_waves(run.folder / "capacitance.txt", ["time", "v(bl)", "v(blb)", "v(fs)"])
+    return measure_capacitance(waves, run.vdd, droop)
+
+
+def measure_capacitance(waves, vdd, droop):
+    """Bitline and FS capacitance from their falls on fixed currents, and how far BLB follows BL."""
 
     def window(name, top, bottom):
-        start = fall(waves, name, run.vdd - top)
-        return start, fall(waves, name, run.vdd - bottom, after=start)
+        start = fall(waves, name, vdd - top)
+        return start, fall(waves, name, vdd - bottom, after=start)
 
     # uA x ns / V is fF
     start, stop = window("v(bl)", *BITLINE_WINDOW)
@@ -287,7 +446,12 @@ def read_column(run, word):
 
     names = ["time", "v(wl15)", "v(fs)", "v(fslow)", "v(set)", "v(bl15)", "v(blb15)"] + saves
     waves = measure.read_waves(run.folder / "read_column.txt", names)
-    time, vdd = waves["time"], run.vdd
+    return measure_read_column(waves, run.vdd, word, tail)
+
+
+def measure_read_column(waves, vdd, word, tail):
+    """Edges, droop, split and coupling of a read of word, with SET's tail threshold tail."""
+    time = waves["time"]
     word_line = rise(waves, "v(wl15)", vdd / 2)
     onset = fall(waves, "v(fs)", vdd - FS_START_DROP)
     trip = rise(waves, "v(fslow)", vdd / 2, after=onset)
@@ -317,6 +481,7 @@ def read_column(run, word):
         "word_line_to_set_ps": (set_half - word_line) * 1e12,
         "word_line_to_tail_ps": (set_tail - word_line) * 1e12,
         "set_to_q_ps": (settled - set_half) * 1e12,
+        "tail_to_q_ps": (settled - set_tail) * 1e12,
         "split_sim_mv": split * 1e3,
         "bitline_drop_sim_mv": drop * 1e3,
         "coupling": follow,
@@ -355,7 +520,10 @@ def front_end(run):
                                        DATA=data, STATES="\n".join(states)))
     names = ["time", "v(csb)", "v(xdut.cyc)", "v(xdut.wl15)"] + [f"v(xdut.at{bit})" for bit in range(4)]
     waves = measure.read_waves(run.folder / "front_end.txt", names)
-    vdd = run.vdd
+    return measure_front_end(waves, run.vdd)
+
+
+def measure_front_end(waves, vdd):
     csb = fall(waves, "v(csb)", vdd / 2)
     cycle = rise(waves, "v(xdut.cyc)", vdd / 2, after=csb)
     rails = max(rise(waves, f"v(xdut.at{bit})", vdd / 2, after=csb) for bit in range(4))
@@ -365,6 +533,61 @@ def front_end(run):
         "cyc_to_rails_ps": (rails - cycle) * 1e12,
         "rails_to_word_line_ps": (word_line - rails) * 1e12,
     }
+
+
+def gate_delay(run):
+    """Per edge, A, B and R of (A W_drain + B W_gate + R C_wire) / W_drive from three loads of one
+    inverter, and the ratio of its delay to 10% of the rail over its delay to VDD/2 at fanout 4."""
+    run.simulate("gate_delay", run.deck("gate_delay.sp", N_UM=INVERTER_N_UM, P_UM=INVERTER_P_UM, WIRE_FF=GATE_WIRE_FF))
+    names = ["time"] + [f"v({node}{chain})" for chain in (1, 4, 9) for node in ("b", "c")]
+    waves = measure.read_waves(run.folder / "gate_delay.txt", names)
+    return fit_gates(waves, run.vdd)
+
+
+def fit_gates(waves, vdd):
+    inverter = INVERTER_N_UM + INVERTER_P_UM
+    result = {}
+    for edge, drive, input_edge in (("fall", INVERTER_N_UM, rise), ("rise", INVERTER_P_UM, fall)):
+        output_edge = fall if edge == "fall" else rise
+        delays, settles = {}, {}
+        for chain in (1, 4, 9):
+            start = input_edge(waves, f"v(b{chain})", vdd / 2)
+            delays[chain] = output_edge(waves, f"v(c{chain})", vdd / 2, after=start) - start
+            band = 0.1 * vdd if edge == "fall" else 0.9 * vdd
+            settles[chain] = output_edge(waves, f"v(c{chain})", band, after=start) - start
+        if not (delays[4] > delays[1] and delays[9] > delays[1]):
+            raise BenchError(f"the {edge} delay does not grow with its load")
+        gate = (delays[4] - delays[1]) * 1e12 * drive / (3 * inverter)
+        wire = (delays[9] - delays[1]) * 1e12 * drive / GATE_WIRE_FF
+        drain = (delays[1] * 1e12 * drive - gate * inverter) / inverter
+        result |= {f"{edge}_drain_ps": drain, f"{edge}_gate_ps": gate, f"{edge}_wire_ps": wire,
+                   f"{edge}_settle_ratio": settles[4] / delays[4]}
+    return result
+
+
+def latch(run):
+    run.simulate("latch", run.deck("latch.sp", STEP_MV=LATCH_STEP_MV, VDD=f"{run.vdd:.3f}"))
+    tied = read_table(run.folder / "latch.txt", ["v-sweep", "v(sl)", "i(vtie)"])
+    common = read_table(run.folder / "common.txt", ["v-sweep", "i(vcommon)"])
+    return fit_latch(tied, common, run.vdd)
+
+
+def fit_latch(tied, common, vdd):
+    """Metastable level, differential transconductance and the net current that discharges both nodes.
+
+    Vtie sets SL - SLB, and ngspice counts its current from SL through the source, so a latch that
+    pushes the nodes apart makes that current rise with the difference: gm - gds is twice the slope.
+    """
+    difference, current = tied["v-sweep"], tied["i(vtie)"]
+    middle = int(np.argmin(np.abs(difference)))
+    if abs(difference[middle]) > 1e-9:
+        raise BenchError("the latch sweep holds no point with the nodes tied")
+    slope = np.polyfit(difference, current, 1)[0]
+    if not slope > 0:
+        raise BenchError(f"the latch does not regenerate at its metastable point (slope {slope:g} S)")
+    discharge = harmonic_mean(common["v-sweep"], -common["i(vcommon)"] * 1e6, vdd / 2, vdd)
+    return {"latch_metastable_v": float(tied["v(sl)"][middle]), "latch_gm_us": float(2 * slope * 1e6),
+            "latch_tail_ua": float(discharge)}
 
 
 def cell_spread(run):
@@ -390,8 +613,6 @@ def cell_spread(run):
 
 
 def offset(run):
-    lower = np.full(AMPLIFIERS, -OFFSET_RANGE)
-    upper = np.full(AMPLIFIERS, OFFSET_RANGE)
     saves = " ".join(f"v(sl{index}) v(slb{index})" for index in range(AMPLIFIERS))
 
     def decide(splits, step, full=False):
@@ -418,6 +639,17 @@ def offset(run):
             raise BenchError(f"offset at the {step}: an amplifier made no full decision")
         return gaps > 0
 
+    return bisect_offsets(decide, AMPLIFIERS)
+
+
+def bisect_offsets(decide, count):
+    """Each amplifier's offset in mV, positive where it favours BL, by halving the split range.
+
+    decide(splits, step, full) gives, for each amplifier, whether it read BL as the higher line
+    when BLB is lowered by its split (a negative split lowers BL).
+    """
+    lower = np.full(count, -OFFSET_RANGE)
+    upper = np.full(count, OFFSET_RANGE)
     if not np.all(decide(upper, "upper end", full=True)):
         raise BenchError(f"an amplifier favours BLB by more than {OFFSET_RANGE * 1e3:g} mV")
     if np.any(decide(lower, "lower end", full=True)):
@@ -454,47 +686,53 @@ def fit(run, blocks_only=False):
     (bitline_volts, cell_amps), (fs_volts, stack_amps) = currents(run)
     column = read_column(run, word)
     droop = column["trip_droop_mv"] / 1e3
-    bitline_ff, fs_ff, follow_word_line_off = capacitance(run, droop)
-    follow = column["coupling"]
+    bitline_ff, fs_ff, follow = capacitance(run, droop)
+    gates = gate_delay(run)
+    sense = latch(run)
+    flat = macro_flat(run)
+    sense_gate, sense_drain, sense_wire = flat.load(DUT + "xcol0.sl")
+    gate_ff = ((gates["rise_gate_ps"] / gates["rise_wire_ps"] + gates["fall_gate_ps"] / gates["fall_wire_ps"]) / 2)
+    drain_ff = ((gates["rise_drain_ps"] / gates["rise_wire_ps"] + gates["fall_drain_ps"] / gates["fall_wire_ps"]) / 2)
+    sense["latch_ff"] = gate_ff * sense_gate + drain_ff * sense_drain + sense_wire
+    paths = {"front_end": front_end_paths(flat), "output": output_paths(flat, Q_LOAD_FF)}
     stages = front_end(run)
     spread_mean, spread_sigma = cell_spread(run)
     offset_sigma, offsets = offset(run)
 
     stack_ua = harmonic_mean(fs_volts, stack_amps, run.vdd - droop, run.vdd)
+    shared = {"cell_sigma_ua": spread_sigma, "stack_current_ua": stack_ua, "bitline_ff": bitline_ff, "fs_ff": fs_ff,
+              "coupling": follow, "trip_droop_mv": column["trip_droop_mv"], "detector_ps": column["detector_ps"],
+              "onset_ps": column["onset_ps"], "offset_sigma_mv": offset_sigma, "vdd_v": run.vdd,
+              **gates, **sense, **paths}
 
     # The cell's current is averaged over the swing that the model itself predicts
     cell_ua = float(np.interp(run.vdd, bitline_volts, cell_amps))
     for _ in range(4):
-        trial = model.Parameters.from_dict(parameters(cell_ua, spread_sigma, stack_ua, bitline_ff, fs_ff, follow,
-                                                      column, stages, offset_sigma))
+        trial = model.Parameters.from_dict(shared | {"cell_current_ua": cell_ua})
         swing = model.bitline_drop_mv(trial) / 1e3
         cell_ua = harmonic_mean(bitline_volts, cell_amps, run.vdd - swing, run.vdd)
-    fitted = model.Parameters.from_dict(parameters(cell_ua, spread_sigma, stack_ua, bitline_ff, fs_ff, follow,
-                                                   column, stages, offset_sigma))
+    fitted = model.Parameters.from_dict(shared | {"cell_current_ua": cell_ua})
+
+    # block runs' own stage figures, printed beside the model's and used by none of its equations
     extra = {
         "split_sim_mv": column["split_sim_mv"],
         "word_line_to_tail_sim_ps": column["word_line_to_tail_ps"],
+        "word_line_to_set_sim_ps": column["word_line_to_set_ps"],
+        "set_to_q_sim_ps": column["set_to_q_ps"],
+        "tail_to_q_sim_ps": column["tail_to_q_ps"],
+        "csb_to_word_line_sim_ps": sum(stages.values()),
         "bitline_drop_sim_mv": column["bitline_drop_sim_mv"],
-        "coupling_word_line_off": follow_word_line_off,
+        "coupling_word_line_on": column["coupling"],
         "tail_vt_v": column["tail_vt_v"],
         "cell_sample_mean_ua": spread_mean,
         "bitline_wire_ff": wire_capacitance(run, "BL"),
         "fs_wire_ff": wire_capacitance(run, "FS"),
         "offset_samples_mv": [round(value, 4) for value in offsets],
-    }
+    } | {f"{name}_sim": value for name, value in stages.items()}
     if not blocks_only:
         access, correct, pulses = macro_access(run, word)
         extra |= {"access_sim_ns": access, "bits_correct": correct, "pulse_errors": pulses}
     return fitted, extra
-
-
-def parameters(cell_ua, cell_sigma, stack_ua, bitline_ff, fs_ff, follow, column, stages, offset_sigma):
-    return {
-        "cell_current_ua": cell_ua, "cell_sigma_ua": cell_sigma, "stack_current_ua": stack_ua,
-        "bitline_ff": bitline_ff, "fs_ff": fs_ff, "coupling": follow, "trip_droop_mv": column["trip_droop_mv"],
-        "detector_ps": column["detector_ps"], "onset_ps": column["onset_ps"], "offset_sigma_mv": offset_sigma,
-        "word_line_to_set_ps": column["word_line_to_set_ps"], "set_to_q_ps": column["set_to_q_ps"], **stages,
-    }
 
 
 def main(argv=None):
@@ -515,11 +753,15 @@ def main(argv=None):
 
     cpu = sum(run.cpu.values()) + time.process_time() - started
     record = {"corner": run.corner, "vdd": run.vdd, "temp": os.environ.get("SIGNOFF_TEMP"),
-              "parameters": fitted.__dict__, "figures": results, "extra": extra,
+              "parameters": fitted.as_dict(), "figures": results, "stages": model.STAGES, "extra": extra,
               "cpu_s": {name: round(value, 2) for name, value in run.cpu.items()} | {"total": round(cpu, 2)}}
     (run.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    printed = results | {name: extra[name] for name in ("split_sim_mv", "bitline_drop_sim_mv", "word_line_to_tail_sim_ps")} | {name: value for name, value in fitted.__dict__.items()}
+    (run.folder / "stages.txt").write_text("\n".join(model.stage_table(fitted)) + "\n")
+    shown = ("split_sim_mv", "bitline_drop_sim_mv", "word_line_to_tail_sim_ps", "word_line_to_set_sim_ps",
+             "tail_to_q_sim_ps", "csb_to_word_line_sim_ps", "coupling_word_line_on")
+    printed = results | {name: extra[name] for name in shown}
+    printed |= {name: value for name, value in fitted.as_dict().items() if name not in model.PATHS}
     if not options.blocks_only:
         printed |= {"bits_correct": extra["bits_correct"], "pulse_errors": extra["pulse_errors"]}
     printed["cpu_s"] = cpu
