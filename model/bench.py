@@ -189,8 +189,12 @@ class Flat:
                 elif model in self.subckts:
                     inner = dict(zip(self.subckts[model][0], (net(node) for node in nodes)))
                     self.expand(model, inner, f"{prefix}{element}.")
+                else:
+                    raise BenchError(f"{prefix}{element} is a {model}, which the load count does not know")
             elif element.startswith("c") and len(nodes) >= 3:
                 self.add_capacitor(net(nodes[0]), net(nodes[1]), spice_number(nodes[2]))
+            elif not element.startswith("."):
+                raise BenchError(f"{prefix}{element} is an element that the load count does not know")
 
     def add_capacitor(self, first, second, farads):
         for node in (first, second):

@@ -416,3 +416,9 @@ def test_flat_netlist_loads_and_series_drive():
         flat.load("xdut.nowhere")
     with pytest.raises(bench.BenchError):
         flat.device("xdut.xfirst.xnc")
+
+
+@pytest.mark.parametrize("line", ["Xr n 0 rppd w=1u l=2u", "R1 n 0 1k"])
+def test_flat_netlist_fails_on_an_element_it_cannot_count(line):
+    with pytest.raises(bench.BenchError):
+        bench.Flat(NETLIST.replace("Xwire n 0 cparasitic c=4f", line), "top")
