@@ -32,6 +32,7 @@ GROUPS = [
     ("write drivers", "write_driver", "*/*"),
     ("set generators", "set_generator", "*/*"),
     ("fast set", "fast_set", "*/*"),
+    ("fast set", "detector_buffer", "*/*"),
 ]
 
 # Kit wire loads, with their pin counts

@@ -5,6 +5,7 @@
 .include build/xschem/precharge.spice
 .include build/xschem/sense_amp.spice
 .include build/xschem/output_latch.spice
+.include build/xschem/detector_buffer.spice
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -22,6 +23,8 @@ Xwwl wl15 0 row_wire
 * far column, drawn; the other rows stay off, no write, read enable on. Its bitlines and FS
 * are wired inside the layout, so only the lines that leave it keep estimated loads.
 Xfar bl blb fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb set 0 fslow 0 0 0 vdd q vdd 0 column_far
+Xdetbuf fslow fslowr vdd 0 detector_buffer
+Xwdet fslowr 0 detector_wire
 Xcq q 0 cparasitic c=10f
 Xwctl 0 set preb 0 0 0 0 0 0 0 0 0 0 control_wires
 

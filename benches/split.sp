@@ -19,6 +19,8 @@ Xwwl wl15 0 row_wire
 
 * far column and replica; the other rows stay off, no write, read enable on
 Xfar bl blb fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb set 0 fslow 0 0 0 vdd q vdd 0 column_far
+Xdetbuf fslow fslowr vdd 0 detector_buffer
+Xwdet fslowr 0 detector_wire
 Xcq q 0 cparasitic c=10f
 Xwctl 0 set preb 0 0 0 0 0 0 0 0 0 0 control_wires
 

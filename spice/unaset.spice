@@ -31,7 +31,7 @@ Xld14 D14 CYCW CYCWB RELDB DT14 DF14 LD14 VDD VSS input_latch
 Xld15 D15 CYCW CYCWB RELDB DT15 DF15 LD15 VDD VSS input_latch
 
 * control
-Xctl CSB SET WLF FSLOW LWE WEF CYC CYCB CYCW CYCWB RELB RELDB WLEN PREB WEN RD READY DONE VDD VSS control
+Xctl CSB SET WLF FSLOWR LWE WEF CYC CYCB CYCW CYCWB RELB RELDB WLEN PREB WEN RD READY DONE VDD VSS control
 
 * row decoder
 Xdec AT0 AF0 AT1 AF1 AT2 AF2 AT3 AF3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
@@ -53,6 +53,9 @@ Xcol12 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL
 Xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WEN DT13 DF13 RD Q13 VDD VSS column
 Xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WEN DT14 DF14 RD Q14 VDD VSS column
 Xfar BL15 BLB15 FS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SET WLF FSLOW WEN DT15 DF15 RD Q15 VDD VSS column_far
+
+* the detector output repeated beside the far column for its run to the control
+Xdetbuf FSLOW FSLOWR VDD VSS detector_buffer
 
 * wire loads; bitlines 15 and FS are wired in the drawn far column
 Xwbl0 BL0 BLB0 VSS column_wires
@@ -107,4 +110,5 @@ Xwd13 DT13 DF13 VSS rail_wires
 Xwd14 DT14 DF14 VSS rail_wires
 Xwd15 DT15 DF15 VSS rail_wires
 Xwctl WLF SET PREB WEN RD CYC CYCB CYCW CYCWB RELB RELDB WLEN VSS control_wires
+Xwdet FSLOWR VSS detector_wire
 .ends unaset

@@ -26,6 +26,11 @@ Xreldb RELDB VSS cparasitic c=12f
 Xwlen WLEN VSS cparasitic c=4f
 .ends control_wires
 
+* the repeated detector output from the far column to the control, beside WLF
+.subckt detector_wire FSLOWR VSS
+Xfslowr FSLOWR VSS cparasitic c=8f
+.ends detector_wire
+
 * a rail pair from the latch row into the array or the decoder
 .subckt rail_wires T F VSS
 Xt T VSS cparasitic c=4f
