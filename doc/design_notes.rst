@@ -92,7 +92,14 @@ Read energy
    - A latch pair of 1.5/0.25 um with loads of 0.6/0.25 um: Magic's extraction of the drawn column had not finished after 20 minutes and was stopped, so this step was not measured.
    - A longer cell access device: the kit's NMOS of 0.15 um width gives 22% less current at L=0.2 um and 33% less at 0.26 um than at 0.13 um (single device at tt, 1.2 V on the gate, 0.6 V on the drain), while its off-current at ff_hot rises with length (ioff bench, in the bit cell's schematic), so it was not tried in the macro.
 
-   The row stays open (read_energy in signoff/pending) at 2.086 pJ, the best figure that keeps the access within 10% of the first cut's at every corner. In a read at tt on the extracted column, the falling bitline is at 0.41 V when SET crosses half the supply and at 0.09 V when the word line has fallen at its far end, so every bitline and FS still swing fully: the detector needs about 0.8 V of FS droop before its output crosses half the supply, and the end path then takes 263 ps. The cuts left (smaller latch pair, narrower Q driver, the fast set) each trade access or offset for tens of fJ, and the 2 pJ limit needs a word line that ends before the bitline has fallen by half, which the detector and decoder of this scheme do not give.
+   After the third round the row stayed open at 2.086 pJ, the best figure that kept the access within 10% of the first cut's at every corner. In a read at tt on the extracted column, the falling bitline is at 0.41 V when SET crosses half the supply and at 0.09 V when the word line has fallen at its far end, so every bitline and FS still swing fully: the detector needs about 0.8 V of FS droop before its output crosses half the supply, and the end path then takes 263 ps. The cuts left (smaller latch pair, narrower Q driver, the fast set) each trade access or offset for tens of fJ, and the 2 pJ limit needs a word line that ends before the bitline has fallen by half, which the detector and decoder of this scheme do not give.
+
+   A fourth attempt shortened the word line's end by two gates. The low predecoder became a NAND2 whose output inverters share a header PMOS, with a pull-down on each line, both gated by the detector output, so FSLOW ended the word line through one gate in place of WLEN, the NAND3 and its inverter. On the schematic core at tt (energy breakdown deck, by hand) the word line fell 41 ps sooner and the read energy fell from 1.911 to 1.882 pJ. The 7 um of gate that it hung on the detector put FSLOW 27 ps, SET 32 ps and the last Q 29 ps later, so it was not kept. A probe of the same deck by device (each PMOS source's current integrated over the reads) found no pull-up fighting a pull-down in the control. Its largest lines are PREB (0.075 pJ), RELB (0.063 pJ), WLEN (0.044 pJ), CYC (0.043 pJ) and the cycle latch node (0.037 pJ), the delay lines of DONE and of the precharge time take about 0.055 pJ between them, and the SET driver takes 0.090 pJ.
+
+   The detector's run to the control then got its wire load and a repeater (Detector output run), which added 0.03 pJ. The circuit of record reads 2.115 pJ (energy bench at tt, extracted far column, ``signoff sim``).
+
+Detector output run
+   The second cut sets the WLEND latch and READY's detector check from FSLOW, which runs from the far column to the control beside WLF, but the estimated wire loads had nothing for that run. With 8 fF on FSLOW the detector (a 2 um PMOS on the slowly falling FS, and a weak reset) drove it slowly. At ss_cold the access grew from 2.277 to 2.323 ns, and READY after a write came 4.78 ns after CSB at 105 C, over the 4.7 ns of ready_in_cycle (access bench, ``signoff sim``). A repeater beside the far column (xschem/detector_buffer.sch, a low-trip inverter of 0.4/0.6 um and a 2.0/1.0 um driver) now takes the run, so the detector sees one small gate again. That gave the access back (2.258 ns at ss_cold), but the repeater added 290 ps to FSLOW's slow fall at ss_cold and 105 C, so READY came at 4.93 ns, and SET to the word line's end grew from 267 to 400 ps. Precharge now starts earlier instead. The WLF pull-up, which restores WLF once the word line's far end has fallen, went from 0.3 to 0.6 um, and the inverter that senses WLF got a low trip (0.3/0.6 um). READY after a write then came at 4.55 ns at ss_cold, and precharge still starts 1.0 ns after the far end of the word line falls there (392 ps at ff_hot). The split and far-column benches load FSLOW with the same repeater and wire.
 
 Gate-input sense amplifier
    The plan's second cut put the bitlines on the gates of a latch-type amplifier (input pair under a cross-coupled latch whose small nodes are precharged high), to take the 15 fF sense nodes off the bitlines. We built it and ran it in the offset bench from floating bitlines (30 samples, tt, schematic), and it does not reach the offset limit at an energy that pays. The first try (pair 1.5/0.3 um, latch NMOS 0.8/0.2 um, PMOS 0.5/0.2 um) gave 20 mV sigma. Its nominal offset was -45 mV until the output latch's input devices were moved next to ground, because a NAND input whose source sits on a floating stack node loads SL and SLB by the stored bit. The precharge devices on SET fought the tail during the SET edge and added about 10 mV, so they moved to PREB. With the kit's mismatch switched off device by device (mm_ok=0), the latch NMOS alone gave 12.9 mV and the input pair 4.8 mV. The bitlines sit at the supply, so the pair runs at a large overdrive and hands the latch almost no gain before the latch NMOS conduct. The pair's gate charge also halves the split on floating bitlines while the latch decides (-9.7 mV became -4.3 mV). The best point, 10.5 mV, needed 1.6 um2 a pair device and 0.48 um2 a latch device, which puts about 13 fF on each bitline. A small version saved 0.20 pJ a read on the schematic core (2.50 to 2.30 pJ) but had 21 mV sigma, and a two-stage version with a NOR latch behind the pair gave 48 mV. We kept the first cut's decoupled latch, whose latch pair sees the split directly, and made it smaller instead (Read energy below).
@@ -404,11 +411,40 @@ The rails are released from the cycle latch node, two gates ahead of CYC, so the
 Model
 -----
 
-The Python model (model/unaset_model.py) predicts the split at SET, the sense margin and the access from parameters that the model bench (model/bench.py) fits from block runs at the same corner. The falling bitline drops by (C_FS/C_BL)(dV_FS/k) plus I_cell t_det/C_BL, where k is the stack current over the cell current, dV_FS the FS droop when the detector output crosses half the supply, and t_det the delay from there to SET at the tail threshold. The split is that drop less what the partner bitline follows through their extracted coupling (31% at tt). The margin is the split less 6 offset sigmas, about 1e-9 a side for one amplifier and 2e-8 for the 16 of a macro. The access is the sum of the five stages of the stage table, from a front-end deck (latches, control, decoder and word line) and a read-column deck (the accessed row, far column, replica, 16 sense amplifiers and output latches with their Q loads). The cell current and its spread come from DC runs of 32 cells, the offset from 16 sense amplifiers bisected to 0.25 mV, both under the kit's mismatch models, which the bench selects in its own decks because a command bench's header has none.
+The Python model (model/unaset_model.py) predicts the split at SET, the sense margin and the access from parameters that the model bench (model/bench.py) fits from block runs at the same corner. The falling bitline drops by (C_FS/C_BL)(dV_FS/k) plus I_cell t_det/C_BL, where k is the stack current over the cell current, dV_FS the FS droop when the detector output crosses half the supply, and t_det the delay from there to SET at the tail threshold. The split is that drop less what the partner bitline follows through the coupling, which comes from the read-column deck run with every word line off (0.350 at tt). The margin is the split less 6 offset sigmas, about 1e-9 a side for one amplifier and 2e-8 for the 16 of a macro. The cell current and its spread come from DC runs of 32 cells, the offset from 16 sense amplifiers bisected to 0.25 mV, both under the kit's mismatch models, which the bench selects in its own decks because a command bench's header has none.
 
-The bench's run at tt (``signoff sim``, extracted far column, 3.0 CPU-minutes) gave an access of 1.249 ns from the model against 1.269 ns for the whole macro, an error of 1.6% against the limit of 10%. The model's split of 463 mV is 9% under the read-column block's 510 mV, and its word line to SET of 251 ps is 8% under the block's 272 ps, because the linear FS fall leaves out the word line's own rise. Nothing was tuned to close that gap. Its offset sigma from 16 samples is 8.95 mV, against 7.49 mV from the offset bench's 30.
+The model builds the access from its own equations, and each stage says whether it is computed or measured:
 
-``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. In its first run the offset search failed at four points of tt and ss_cold, because it asked for a full decision of every amplifier at each halving and not only at the two ends of the range, as the offset bench does. With that fixed, tt and ss_cold were rerun and every point gave a fit. The ff_hot, sf_cold and fs_hot figures below come from the first run, whose points there all fitted. The figures are the model's.
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - How it is found
+     - tt
+   * - CSB to the far end of word line 15
+     - computed, nine gates
+     - 575.3 ps
+   * - Word line to FS 10 mV down
+     - measured, read-column deck
+     - 18.6 ps
+   * - FS fall to the detector trip
+     - computed, replica equation
+     - 152.5 ps
+   * - Detector to SET at the tail threshold
+     - measured, read-column deck
+     - 77.8 ps
+   * - SET to the sense decision
+     - computed, latch regeneration
+     - 191.6 ps
+   * - Decision to the last Q within 10% of its rail
+     - computed, gate chain
+     - 349.0 ps
+
+The front end and the output stage are gate chains. Each gate's delay is (A W_drain + B W_gate + R C_wire)/W_drive, with A, B and R for each edge fitted on three inverter chains that differ only in one stage's load (model/decks/gate_delay.sp), and the drive widths and loads are read from the macro's flattened netlist. The front end takes the slower of the two predecoder branches. SET to the decision is the common-mode fall of both sense nodes to half the supply on their net discharge current, plus tau ln((VDD/2)/split), where tau = C/gm at the latch's metastable point from a DC run (model/decks/latch.sp, gm 242.7 uS and C 18.6 fF at tt). No parameter comes from the macro's read. The front-end deck still runs, but only to print its own figure beside the model's.
+
+The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, extracted far column, schematic cells, 3.7 CPU-minutes) gave 1.365 ns from the model against 1.364 ns for the whole macro, an error of 0.08% against the limit of 10%. The stages agree less closely, and their errors largely cancel. The front end is 27 ps under the front-end block because the word line's wire resistance and the input slopes are left out, and word line to SET is 19 ps under the read column because the linear FS fall leaves out the word line's own rise. SET to Q is 76 ps over the block, because the common-mode fall and the regeneration are added although the pair already gains during the fall. Nothing was tuned to close these gaps. The first model, whose access was the sum of the front-end and read-column runs that split the macro's own read, gave 1.335 ns against 1.364 ns (2.1%) on the same circuit. Before this macro's detector got its repeater (Detector output run), the figures above were made on the circuit without it.
+
+``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. The table below is the first model's, whose access was the sum of the two block runs. With the access from the equations, only tt has been rerun so far (own point 1.365 ns, slowest 2.151 ns at 1.0 V and -40 C, least margin 320 mV at 1.0 V and 105 C, least split of 1,000 draws 338 mV, no draw without margin; ``python3 model/records.py tt``, 9.2 CPU-minutes). The other four corners stay to be rerun. In its first run the offset search failed at four points of tt and ss_cold, because it asked for a full decision of every amplifier at each halving and not only at the two ends of the range, as the offset bench does. With that fixed, tt and ss_cold were rerun and every point gave a fit. The ff_hot, sf_cold and fs_hot figures below come from the first run, whose points there all fitted. The figures are the model's.
 
 .. list-table::
    :header-rows: 1
@@ -461,9 +497,13 @@ No point misses the 5 ns access or the 80 mV split, and every margin is positive
 Host port
 ---------
 
-The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a request and drops CSB from a falling-edge toggle half a period later. CSB rises again on the next rising edge, and rdata takes Q on that edge. At 80 MHz (12.5 ns) the macro therefore gets about 6 ns of setup and of hold against its 0.3 and 0.6 ns, and Q has 6.25 ns less the CSB launch to arrive. CSB is the XNOR of the falling-edge toggle and a rising-edge flop that follows it, so only one input moves at a time and it cannot glitch. The Icarus testbench (tb/logic_tb.sv) runs the port against the SystemVerilog model of the macro (rtl/unaset_macro.sv), which checks the macro's setup, hold, pulse-width and cycle rules and turns a violation into X. In ``signoff sim signoff/unaset.toml logic`` it printed 0 failures over 4991 cycles with 1787 reads checked, and the reset test 0 unknown outputs. The planted fault, which starts the cycle on the rising edge, gives 2269 failures. A reset while CSB is low cuts the macro cycle short, so rst_n must be asserted only while the port is idle, and the benches never do otherwise.
+The host port (rtl/unaset_port.sv) launches WEB, A and D on the rising edge of a request, and CSB falls on the next falling edge and rises again on the next rising edge, where rdata takes Q. At 80 MHz (12.5 ns) the macro therefore gets about 5 ns of setup and 6 ns of hold against its 0.3 and 0.6 ns, and Q has 6.25 ns less the CSB launch to arrive. CSB is one kit gate (sg13g2_nand2b_2), the NAND of the request registered on the rising edge and the low clock. The request moves only while the clock is high at the gate, so the two inputs never move together, and a reset clears the request and can only raise CSB. The first port formed CSB as the XNOR of a falling-edge toggle and a rising-edge follower. In its routed netlist a reset reached the two flip-flops through different buffers, so after an odd number of requests a reset dropped CSB for about 0.33 ns while WEB and A could change. A reset while CSB is low still cuts the macro cycle short, so rst_n must be asserted only while the port is idle.
 
-``python3 flow/run_flow.py`` (the flow bench) takes the port through the stock OpenROAD flow on ihp-sg13g2 and times the routed, extracted layout at the slow and fast corners, each in its own OpenROAD session, with a 5% derate and propagated clocks. CSB is a generated clock on the csb output, A, D and WEB are constrained against its fall, and Q arrives 5 ns after it. In ``signoff sim signoff/unaset.toml flow`` the worst setup slack was 0.046 ns at the slow corner, on Q into rdata, and the worst hold slack 0.125 ns at the fast corner, with no route or antenna violation (54 s, 67 CPU-seconds on 8 cores). The setup margin is thin because the CSB launch (clock tree, falling-edge flop, XNOR and output buffer) takes about 1.1 ns of the 1.25 ns that the half period leaves after the 5 ns access. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
+The Icarus testbench (tb/logic_tb.sv) runs the port against the SystemVerilog model of the macro (rtl/unaset_macro.sv), which checks the macro's setup, hold, pulse-width and cycle rules and turns a violation into X. tb/timing_tb.sv drives the model itself 10 ps inside, exactly at and 10 ps outside each limit of the timing table, in a write and in a read (30 cases, the 0.5 ns CSB high pulse among them). Inside and at a limit it wants no violation and the right data, and outside exactly one violation and X where the model gives X. With its checks made 15 ps too strict or too loose, or with the CSB high check removed, the model fails 2 of its cases. ``signoff sim signoff/unaset.toml logic`` (about 1 CPU-second) printed 0 failures, 0 unknown outputs after reset and 0 failed timing cases. The planted fault, a plain NAND of the clock in place of the NAND of the low clock, drops CSB on the rising edge together with A, D and WEB and gives 5873 failures.
+
+``python3 flow/run_flow.py`` (the flow bench) takes the port through the stock OpenROAD flow on ihp-sg13g2 and times the routed, extracted layout at the slow and fast corners, each in its own OpenROAD session, with a 5% derate and propagated clocks. CSB is a generated clock on the csb output, A, D and WEB are constrained against its fall, and Q arrives 5 ns after it. OpenSTA infers no clock gating check on the CSB gate, so two data checks in flow/constraint.sdc require the request to change after the clock rises at the gate and before it falls. The script fails on any warning that its table does not list with a reason, requires the clk, csb and asynchronous path groups, a setup and a hold path of each kind (the CSB gate, SoC inputs, reset, Q, the macro's inputs and the SoC outputs), a propagated non-zero CSB latency, and a routed netlist that drives csb from the one gate through buffers only. It then runs the routed netlist at gate level with each corner's SDF (tb/gate_reset_tb.sv), resetting the port after one or three requests at every 0.25 ns of the period, and counts the CSB low pulses shorter than 0.5 ns. A gate-level run with inertial delays can swallow a runt narrower than a gate's delay, so the construction and the gate's timed checks are the proof and this run is a check beside them. It found 98 pulses of 0.33 ns on the first port's netlist.
+
+In ``signoff sim signoff/unaset.toml flow`` (79 CPU-seconds) the worst setup slack was 0.672 ns at the slow corner, on Q into rdata (0.046 ns with the first port, whose CSB launch through the toggle flip-flop and XNOR took about 1.09 ns against 0.49 ns now). The worst hold slack was 0.125 ns at the fast corner, on the reset synchroniser. There was no route or antenna violation and no CSB pulse under 0.5 ns at either corner, and the CSB gate's request held 0.50 ns (slow) and 0.21 ns (fast) after the clock rose at the gate. OpenSTA writes the flip-flop's reset-to-Q delay as zero, so the gate-level run sees a reset's skew only through buffers and wires, and Icarus skips the SDF's timing checks and its conditional mux delays. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
 
 Bench run time
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47; R30, R31, R37 to R42 and R47 concern the model, the host port and the self-test and are not built yet. Findings that are not fully mended say so, and stay in signoff/pending.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47. R40 (the documents brought up from one run) and R41 (a 0.5 ns CSB high pulse on the transistors) are still open, and so is the March C- self-test that the review asked for. Findings that are not fully mended say so, and stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,16 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - Read energy 2.66 pJ steady against 2 pJ, every node swinging fully.
      - Second cut: read-gated NAND output latch, word line ended from the detector, 0.15 um cell access devices, smaller latch pair, tails and precharge, detector reset without a fight, narrower control pull-ups; then a tail of 0.7 um, decoupling devices of 0.3 um, read gates of 0.3 um and precharge of 0.35 um. 2.09 pJ extracted, with the access at ss_cold 8% over the first cut's. Not met; the attempts that cost more than they saved, or cost more than 10% of access, are in the design notes.
      - read_energy row, in signoff/pending; design notes, Read energy.
+   * - R30
+     - high
+     - The model's access was the sum of two measured transistor runs that split the macro's own read, and the BL coupling was fitted on the read that the split is compared with.
+     - Access from the model's equations: fitted gate delays for the front end and the output stage, the replica equation for word line to SET, the latch's regeneration from a DC run for SET to the decision. Each stage says whether it is computed or measured, and the coupling comes from the run with word lines off.
+     - model_agreement row; tests/test_model.py (the model's stages add up to its access, the known gate paths and latch, every stage labelled).
+   * - R31
+     - high
+     - In the routed port a reset reached the two CSB flip-flops through different buffers and dropped CSB for 0.1 to 0.2 ns while WEB and A could change.
+     - CSB is one kit gate, the NAND of the registered request and the low clock, and a reset can only raise it (R47).
+     - csb_runts row (gate-level reset run of the routed netlist with the flow's SDF, 0 short pulses; 98 pulses of 0.33 ns on the first port's netlist); the flow's check that csb comes from that gate through buffers.
    * - R32
      - medium
      - Supplies on 0.2 um Metal2 trunks with one pin each.
@@ -181,6 +191,26 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - `make` failed on a fresh clone, because it did not build the layout.
      - `all` builds the layout; the README says what `make` needs.
      - `make` on a fresh clone.
+   * - R37
+     - medium
+     - Nothing tested the macro model's timing checks.
+     - tb/timing_tb.sv drives the model 10 ps inside, at and 10 ps outside each limit of the timing table, in a write and in a read (30 cases), including the 0.5 ns CSB high pulse.
+     - macro_model_checks row.
+   * - R38
+     - low
+     - The flow script passed warnings and never checked the path groups or CSB's latency.
+     - It fails on any warning that its table does not list with a reason, and requires the clk, csb and asynchronous groups, each kind of path and a propagated, non-zero CSB latency.
+     - flow rows; tests/test_flow.py with recorded and written report cases in tests/cases/flow.
+   * - R39
+     - low
+     - The model bench's measurements had no known-answer tests.
+     - Tests on synthetic waveforms for the capacitance, the read column's edges and signs, the offset bisection, the front end, the gate fit and the latch fit.
+     - tests/test_model.py.
+   * - R42
+     - low
+     - Setup slack of 0.046 ns at 80 MHz at the slow corner, on Q into rdata.
+     - The CSB gate takes the toggle flip-flop and the XNOR out of the CSB launch, whose latency at the slow corner fell from about 1.09 to 0.49 ns.
+     - flow_setup row.
    * - R43
      - high
      - An ungated output latch would take the write data, since SET fires in writes.
@@ -201,3 +231,8 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - An offset bench with sources on the gates misses the charge that the amplifier draws from floating bitlines.
      - Offset bench from precharged bitlines released by PREB, split coupled in. The gate-input amplifier was built and dropped (design notes), so the split bench's gate-difference print has no pair to probe and was not added.
      - offset row at every corner.
+   * - R47
+     - high
+     - A synchronous reset would not make the XNOR CSB safe.
+     - As R31. The gate's request input is timed against both clock edges at the gate by two data checks in flow/constraint.sdc.
+     - flow rows and csb_runts row.
