@@ -13,7 +13,7 @@ C {opin.sym} -300 -240 0 0 {name=p5 lab=SLB}
 C {iopin.sym} -300 -210 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.25u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch pair, 0.45 um2 each, about 9.7 mV sigma from floating bitlines} 50 40 0 0 0.2 0.2 {}
+T {latch pair, sized for the offset} 50 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SLB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=SL}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 0.7 um: SET charges 16 of them every read, and 1.4 um read no faster (schematic, tt)} 690 40 0 0 0.2 0.2 {}
+T {tail, small because SET charges 16 of them every read} 690 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=SET}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=VSS}
