@@ -164,12 +164,9 @@ Vvtg vtg 0 0
 
 .control
 save v(bl) v(blb) v(set) v(fs) v(xfar.xreplica.xfast.fsetb) v(wl15) v(fslow) i(vvtd)
-* a 20 ps step moves the split by under 0.5% against 10 ps, and 10 ps did against 5 ps
-* SET crosses half the supply by 1.85 ns at the slowest corner and sample, so the record ends at 2.6 ns
 tran 20p 2.6n
 let fastset = v(xfar.xreplica.xfast.fsetb)
-* the sweep solves the whole deck at each step, so it spans only 0.1 to 0.8 V, which holds the
-* threshold at every corner; 10 mV steps with linear interpolation give it within 0.2 mV of 1 mV steps (tt)
+* tail threshold sweep
 dc vvtg 0.1 0.8 10m
 meas dc tailvt when i(vvtd)=-0.2692e-6
 setplot tran1
