@@ -36,7 +36,7 @@ Operation
 
 In standby the bitlines and the replica line FS are precharged, every word line is low and the input latches are transparent. When CSB falls, the control's cycle latch raises CYC, which closes the input latches and turns the precharge off. The latched address rails are released into two 2-to-4 predecoders, and one word-line driver raises its word line. In a write the write drivers pull BL or BLB low ahead of the word line. At the far end of the row the set generator starts a slow set of SET and discharges FS through six copies of the cell's read path. When FS has fallen far enough, the fast-set detector pulls SET up, and the sense amplifiers latch and pass the result to the output latches, which drive Q in a read.
 
-SET also ends the word line through WLEN, the third input of the low predecoder, so a cycle has exactly one word-line pulse. Precharge of the bitlines and FS starts only once the word line is low at its far end. READY rises when FS is restored, SET is low and the precharge has run long enough to restore a bitline that a write pulled low. A CSB fall that comes before READY is held and starts its cycle at READY, so the hold time then counts from READY.
+The detector's output, repeated beside the far column for its run to the control, also ends the word line through WLEN, the third input of the low predecoder, so a cycle has exactly one word-line pulse. Precharge of the bitlines and FS starts only once the word line is low at its far end. READY rises when FS is restored, the detector output is low again, SET is low and the precharge has run long enough to restore a bitline that a write pulled low. A CSB fall that comes before READY is held and starts its cycle at READY, so the hold time then counts from READY.
 
 Timing
 ------
@@ -189,7 +189,7 @@ The plots are written by doc/plots.py (``make plots``) from recorded runs, each 
 Host port
 ---------
 
-rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM macros: one request per rising clock edge, and read data one cycle later. It launches WEB, A and D on the request's rising edge and drops CSB half a period later, from a falling-edge flop, so the macro gets half a period of setup and of hold. CSB rises again on the next rising edge, where rdata takes Q. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, which checks the rules of the Timing table and turns a violation into X. It serves the port's testbench and an SoC's simulations.
+rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM macros: one request per rising clock edge, and read data one cycle later. It launches WEB, A and D on the request's rising edge. CSB is one kit gate (sg13g2_nand2b_2), the NAND of the request registered on that edge and the low clock, so CSB falls on the next falling clock edge and rises again on the next rising edge, where rdata takes Q. The request changes only while the clock is high at the gate, and a reset clears it, so a reset can only raise CSB. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, which checks the rules of the Timing table and turns a violation into X. It serves the port's testbench and an SoC's simulations.
 
 .. list-table::
    :header-rows: 1
@@ -225,20 +225,20 @@ rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM mac
    * - Timing of the port at 12.5 ns
      - Value
    * - CSB falls
-     - half a period after the request edge, on the falling clock edge
+     - on the falling clock edge of the request's cycle, 0.21 to 0.49 ns after clk (fast and slow corners, routed)
    * - CSB rises
      - on the next rising edge
    * - Setup and hold that the macro sees
-     - about 6 ns each, against 0.3 and 0.6 ns
+     - about 5 ns and 6 ns, against 0.3 and 0.6 ns
    * - Q to rdata
-     - 6.25 ns less the CSB launch, against the 5 ns access limit
+     - 6.25 ns less the CSB launch, against the 5 ns access limit; 0.67 ns of slack at the slow corner
 
 Model
 -----
 
-model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access is the sum of the five stages of the read path. At tt the fitted parameters are a cell current of 72 uA, k = 5.7, C_BL = 24.6 fF, C_FS = 64.8 fF and an offset sigma of 8.95 mV, and the model gives 1.249 ns against 1.269 ns for the whole macro with the far column extracted (model bench in the CI run of 94e90e7).
+model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. MODEL_FIGURES
 
-Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.70 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 302 mV (ff_hot and sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 328 mV (sf_cold) and no draw is left without margin.
+Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records with the first model, whose access was the sum of two block runs) the slowest access is 2.70 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 302 mV (ff_hot and sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 328 mV (sf_cold) and no draw is left without margin.
 
 Changes from the 1986 design
 ----------------------------

@@ -4,7 +4,7 @@ Design notes
 Each entry is a failure met while building the macro, its cause and the fix. Figures come from ``signoff sim`` runs on the schematic at the corner named, or from the whole ``signoff run signoff/unaset.toml`` where that is said.
 
 Cell NMOS length
-   Longer cell NMOS devices leaked more, not less (ff_hot, W = 0.2 um: 0.87 nA at L = 0.13 um, 7.8 nA at L = 0.35 um, benches/ioff.sp). Every cell NMOS is at minimum length. The cell leaks 4.39 nA per bit at ff_hot (leakage bench).
+   Longer cell NMOS devices leaked more, not less (ff_hot, W = 0.2 um: 0.87 nA at L = 0.13 um, 7.8 nA at L = 0.35 um, benches/ioff.sp). Every cell NMOS is at minimum length. The cell leaks 4.39 nA per bit at ff_hot (leakage bench), and 4.43 nA with the 0.15 um access devices of the second cut, which raised the read SNM from 178 to 194 mV. A pull-up of L = 0.25 um was tried once and cut the read SNM at ff_hot from 195 to 143 mV for 0.8 nA more leakage, so the pull-ups stay at minimum length too.
 
 Sense amplifier offset
    An input pair of 0.5 um2 gave about 11 mV sigma with sources on the bitlines, because the kit's beta and length mismatch add to the threshold term. The offset bench now drives the amplifier from precharged bitlines that float once PREB rises, with the trial split coupled in through 2 fF on each side, so the charge that the latch draws from the bitlines at SET is part of the figure. Measured that way, the 3.0/0.25 um pair (0.75 um2) gave 5.8 to 6.3 mV sigma over the five corners, so it could shrink to save read energy. The pair is now 1.8/0.25 um (0.45 um2) with 0.7/0.25 um loads, which gave 7.5 to 8.3 mV sigma at the five corners with a 1 um tail. With the 1.4 um tail of record it gives 9.5 to 9.7 mV (offset bench, 30 samples a corner, schematic, ``signoff sim``), above the 9 mV design target and within the 12 mV limit.
@@ -248,7 +248,7 @@ To bring CI under its CPU budget (Bench run time), the access and pattern benche
 
 With trtol=3 and 50 ps, READY after the write moved from 4.497 ns (reference) to 4.535 ns at ss_cold and -40 C, and SET to the word line's end from 252 to 258 ps. The access bench keeps those settings: 1.2 to 1.4% over the reference, inside the 2% that we allow a faster setting. The two "about" figures are the spans of the run folders on a loaded machine. A gear order of 3 changed nothing, as the runs with maxord=3 gave the same figures and time points.
 
-The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, was tried at a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps, and at the five corners of a whole run it read every bit, but at two crossings (``make crossings``: ss, -40 C, 1.08 V with bcs, and ff, -40 C, 1.32 V with wcs) it stopped on 'timestep too small', once in the supply ramp at 44.5 ns and once at the first CSB fall, so it keeps 100 ps. The split bench's threshold sweep now spans 0.1 to 0.8 V at 10 mV: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
+The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, was tried at a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps, and at the five corners of a whole run it read every bit, but at two crossings (``make crossings``: ss, -40 C, 1.08 V with bcs, and ff, -40 C, 1.32 V with wcs) it stopped on 'timestep too small', once in the supply ramp at 44.5 ns and once at the first CSB fall, so it keeps 100 ps. The split bench steps at 20 ps, which moves the split by under 0.5% against 10 ps (and 10 ps did against 5 ps), and its record ends at 2.6 ns, since SET crosses half the supply by 1.85 ns at the slowest corner and sample. Its threshold sweep now spans 0.1 to 0.8 V at 10 mV, and 10 mV steps with linear interpolation give the threshold within 0.2 mV of 1 mV steps at tt: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
 
 Earlier settings:
 

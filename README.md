@@ -62,7 +62,7 @@ That run took 186.7 CPU-minutes by `time` (30.7 minutes on 8 cores), within the 
 
 ## Host port
 
-rtl/unaset_port.sv gives the SoC one request per rising clock edge and read data one cycle later. It drives the macro's CSB half a period after the request edge, so at 80 MHz the macro gets about 6 ns of setup and hold. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, for the port's testbench and an SoC's simulations. flow/run_flow.py takes the port through the stock OpenROAD flow.
+rtl/unaset_port.sv gives the SoC one request per rising clock edge and read data one cycle later. It drives the macro's CSB from one kit gate, the NAND of the registered request and the low clock, so CSB falls on the falling edge of a request cycle, rises on the next rising edge, and a reset can only raise it. At 80 MHz the macro gets about 5 ns of setup and 6 ns of hold. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, for the port's testbench and an SoC's simulations, and tb/timing_tb.sv tests its timing checks at each limit. flow/run_flow.py takes the port through the stock OpenROAD flow, fails on any warning that it does not list, and runs the routed netlist at gate level through resets.
 
 ## Commands
 
