@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Build and run the host port's Icarus benches and print their figures."""
+"""Build and run the Icarus benches of the host port and its self-test and print their figures."""
 import os
 import re
 import subprocess
@@ -7,14 +7,21 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/unaset_port.sv", "rtl/unaset_macro.sv"]
+SOURCES = ["rtl/unaset_port.sv", "rtl/unaset_macro.sv", "rtl/unaset_bist.sv", "rtl/unaset_host.sv"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 
-# Bench top, its file and the one figure it prints
+MARCH_CLASSES = ("stuck_at", "transition", "word_inversion", "word_idempotent", "bit_inversion",
+                 "bit_idempotent", "decoder_shared", "decoder_none", "read_destructive")
+
+# Bench top, its files and the figures it prints
 BENCHES = [
-    ("logic_tb", "tb/logic_tb.sv", "logic.failures"),
-    ("reset_tb", "tb/reset_tb.sv", "logic.reset_unknowns"),
-    ("timing_tb", "tb/timing_tb.sv", "logic.timing_failures"),
+    ("logic_tb", ["tb/logic_tb.sv"], ("logic.failures",)),
+    ("reset_tb", ["tb/reset_tb.sv"], ("logic.reset_unknowns",)),
+    ("timing_tb", ["tb/timing_tb.sv"], ("logic.timing_failures",)),
+    ("march_tb", ["tb/march_macro.sv", "tb/march_tb.sv"],
+     tuple(f"logic.march_{name}_detected" for name in MARCH_CLASSES) + (
+         "logic.march_faults", "logic.march_detected", "logic.march_expected_misses",
+         "logic.march_unexpected_misses", "logic.march_clocks", "logic.march_failures")),
 ]
 
 FIGURE = re.compile(r"logic\.[a-z_]+ = \d+")
@@ -24,9 +31,9 @@ class BenchError(Exception):
     pass
 
 
-def parse(text, figure):
-    """The value of figure in a bench's output, which must print it exactly once as 'name = count'."""
-    values = []
+def parse_figures(text, figures):
+    """{figure: value} from a bench's output, which must print each of figures exactly once as 'name = count'."""
+    values = {figure: [] for figure in figures}
     for line in text.splitlines():
         line = line.strip()
         if not line.startswith("logic."):
@@ -34,14 +41,20 @@ def parse(text, figure):
         if not FIGURE.fullmatch(line):
             raise BenchError(f"garbled figure line: {line!r}")
         name, value = line.split(" = ")
-        if name != figure:
+        if name not in values:
             raise BenchError(f"unexpected figure {name}")
-        values.append(int(value))
-    if not values:
-        raise BenchError(f"no {figure} line, so the bench did not reach its end")
-    if len(values) > 1:
-        raise BenchError(f"{figure} printed {len(values)} times")
-    return values[0]
+        values[name].append(int(value))
+    for figure, found in values.items():
+        if not found:
+            raise BenchError(f"no {figure} line, so the bench did not reach its end")
+        if len(found) > 1:
+            raise BenchError(f"{figure} printed {len(found)} times")
+    return {figure: found[0] for figure, found in values.items()}
+
+
+def parse(text, figure):
+    """The value of figure in the output of a bench that prints it alone."""
+    return parse_figures(text, (figure,))[figure]
 
 
 def run(command, log):
@@ -78,12 +91,12 @@ def kit_cells(work):
     return cells
 
 
-def run_bench(top, bench, figure, work):
+def run_bench(top, bench, figures, work):
     image = work / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *SOURCES, str(kit_cells(work)), bench],
+    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *SOURCES, str(kit_cells(work)), *bench],
         work / f"{top}.build.log")
     output = run(["vvp", "-n", str(image)], work / f"{top}.log")
-    return parse(output, figure)
+    return parse_figures(output, figures)
 
 
 def main():
@@ -91,8 +104,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     figures = []
     try:
-        for top, bench, figure in BENCHES:
-            figures.append((figure, run_bench(top, bench, figure, work)))
+        for top, bench, names in BENCHES:
+            figures.extend(run_bench(top, bench, names, work).items())
     except (BenchError, OSError) as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-# Tests of tb/run_logic.py, the runner of the host port's benches
+# Tests of tb/run_logic.py, the runner of the benches of the host port and its self-test
 import sys
 from pathlib import Path
 
@@ -44,9 +44,45 @@ def test_timing_figure():
     assert run_logic.parse(text, "logic.timing_failures") == 0
 
 
-def test_three_benches_three_figures():
-    assert [figure for _, _, figure in run_logic.BENCHES] == [
-        "logic.failures", "logic.reset_unknowns", "logic.timing_failures"]
+def test_benches_and_their_figures():
+    assert [top for top, _, _ in run_logic.BENCHES] == ["logic_tb", "reset_tb", "timing_tb", "march_tb"]
+    assert [figures for _, _, figures in run_logic.BENCHES][:3] == [
+        ("logic.failures",), ("logic.reset_unknowns",), ("logic.timing_failures",)]
+
+
+MARCH = (ROOT / "tests" / "cases" / "march" / "march_tb.log").read_text()
+MARCH_FIGURES = run_logic.BENCHES[3][2]
+
+
+def test_recorded_march_figures():
+    values = run_logic.parse_figures(MARCH, MARCH_FIGURES)
+    assert values["logic.march_faults"] == 7568
+    assert values["logic.march_detected"] == 7056
+    assert values["logic.march_expected_misses"] == 512
+    assert values["logic.march_unexpected_misses"] == 0
+    assert values["logic.march_read_destructive_detected"] == 0
+    assert values["logic.march_clocks"] == 485
+    assert values["logic.march_failures"] == 0
+    classes = [name for name in MARCH_FIGURES if name.endswith("_detected") and name != "logic.march_detected"]
+    assert sum(values[name] for name in classes) == values["logic.march_detected"]
+
+
+def test_planted_march_misses_are_counted():
+    text = (ROOT / "tests" / "cases" / "march" / "march_tb_two_backgrounds.log").read_text()
+    assert run_logic.parse_figures(text, MARCH_FIGURES)["logic.march_unexpected_misses"] > 0
+
+
+@pytest.mark.parametrize("figure", ["logic.march_faults", "logic.march_unexpected_misses",
+                                    "logic.march_decoder_none_detected"])
+def test_march_figure_missing_fails(figure):
+    text = "".join(line for line in MARCH.splitlines(keepends=True) if not line.startswith(figure + " = "))
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figures(text, MARCH_FIGURES)
+
+
+def test_march_figure_unlisted_fails():
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figures(MARCH + "logic.march_stuck_open_detected = 0\n", MARCH_FIGURES)
 
 
 @pytest.mark.parametrize("line", [
@@ -88,6 +124,6 @@ def test_failed_command_fails(tmp_path):
 
 def test_missing_bench_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(run_logic, "BENCHES", [("nothing_tb", "tb/nothing_tb.sv", "logic.failures")])
+    monkeypatch.setattr(run_logic, "BENCHES", [("nothing_tb", ["tb/nothing_tb.sv"], ("logic.failures",))])
     assert run_logic.main() != 0
     assert capsys.readouterr().out == ""
