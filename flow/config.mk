@@ -1,12 +1,12 @@
-# ORFS configuration of the unaset host port
+# ORFS configuration of the unaset host port and its self-test
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME = unaset_port
-export DESIGN_NICKNAME = unaset_port
+export DESIGN_NAME = unaset_host
+export DESIGN_NICKNAME = unaset_host
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES ?= $(abspath $(FLOW_DIR)/../rtl/unaset_port.sv)
+export VERILOG_FILES ?= $(addprefix $(abspath $(FLOW_DIR)/../rtl)/,unaset_port.sv unaset_bist.sv unaset_host.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow of the host port: slack, route figures and a gate-level reset run of the routed netlist."""
+"""Stock ORFS flow of the host port and its self-test: slack, route figures and a gate-level reset run."""
 
 import argparse
 import math
@@ -15,9 +15,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
-RESULTS = "results/ihp-sg13g2/unaset_port/base"
-REPORTS = "reports/ihp-sg13g2/unaset_port/base"
-LOGS = "logs/ihp-sg13g2/unaset_port/base"
+RESULTS = "results/ihp-sg13g2/unaset_host/base"
+REPORTS = "reports/ihp-sg13g2/unaset_host/base"
+LOGS = "logs/ihp-sg13g2/unaset_host/base"
+RTL = ("rtl/unaset_port.sv", "rtl/unaset_bist.sv", "rtl/unaset_host.sv")
+
+# Synthesis flattens the top, so the port's CSB gate is named after its instance
+CSB_GATE = "port.csb_gate"
 
 # CSB is a clock output, so it is the one endpoint without a check
 CLOCK_OUTPUTS = {"csb"}
@@ -41,7 +45,7 @@ LISTED_WARNINGS = [
      "the flow's SDC update after global route, which handles one clock; flow/timing.tcl reads flow/constraint.sdc"),
     (r"\[WARNING CTS-0105\] Net \"\w+\" already has clock buffer output\d+\. Skipping\.\.\.",
      "the output buffer of the csb port, which clock tree synthesis leaves in place"),
-    (r"\[WARNING STA-1551\] \S+ line \d+, 'csb_gate/B' is not a valid endpoint\.",
+    (r"\[WARNING STA-1551\] \S+ line \d+, 'port\.csb_gate/B' is not a valid endpoint\.",
      "the multicycles of the CSB gate's data checks, which OpenSTA applies to those checks (flow/constraint.sdc)"),
     (r"Warning: There is 1 output port missing set_output_delay\.",
      "csb, the clock output, in the floorplan's check, which gives no names; the timing runs name it"),
@@ -203,9 +207,9 @@ def check_csb_gate(netlist):
         raise FlowError(f"routed netlist: {what} runs through more than 8 buffers")
 
     gate, cell, _ = source("csb", "csb")
-    if gate != "csb_gate" or not re.fullmatch(r"sg13g2_nand2b_\d+", cell or ""):
-        raise FlowError(f"routed netlist: csb comes from {gate or 'no cell'} ({cell}), not the NAND csb_gate")
-    pins = cells["csb_gate"][1]
+    if gate != CSB_GATE or not re.fullmatch(r"sg13g2_nand2b_\d+", cell or ""):
+        raise FlowError(f"routed netlist: csb comes from {gate or 'no cell'} ({cell}), not the NAND {CSB_GATE}")
+    pins = cells[CSB_GATE][1]
     flop, flop_cell, flop_pin = source(pins.get("B", "").strip(), "the CSB gate's B")
     if not (re.fullmatch(r"sg13g2_df\w+", flop_cell or "") and flop_pin == "Q"):
         raise FlowError(f"routed netlist: the CSB gate's B comes from {flop or 'no cell'} ({flop_cell}), not a flip-flop")
@@ -224,10 +228,17 @@ def icarus_sdf(text):
 
     OpenSTA writes each delay as (early::late) with no typical value, which Icarus takes as
     undefined, and it can't parse the conditions of the mux select paths, whose unconditional
-    path stays.
+    path stays. Icarus finds no instance whose escaped name holds a dot, as every name from the
+    flattened port and self-test does, so those dots become underscores here and in icarus_netlist.
     """
     text = re.sub(r"([-0-9.]+)::([-0-9.]+)", r"\2", text)
+    text = text.replace("\\.", "_")
     return re.sub(r"\n\s*\(COND [^\n]*\n\s*\(IOPATH [^\n]*\)\)", "", text)
+
+
+def icarus_netlist(text):
+    """The routed netlist with the dots of its escaped names made underscores, as in icarus_sdf."""
+    return re.sub(r"\\\S+", lambda name: name.group(0).replace(".", "_"), text)
 
 
 def parse_runts(text):
@@ -244,8 +255,10 @@ def gate_reset(work, env):
         raise FlowError("PDK_ROOT is not set")
     cells = Path(env["PDK_ROOT"]) / KIT_VERILOG
     image = work / "gate_reset_tb.vvp"
+    netlist = work / "final_icarus.v"
+    netlist.write_text(icarus_netlist(read(work / RESULTS / "6_final.v")))
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-s", "gate_reset_tb", "-o", str(image),
-         str(work / RESULTS / "6_final.v"), str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v"),
+         str(netlist), str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v"),
          str(ROOT / "tb" / "gate_reset_tb.sv")], work / "gate_reset_build.log", work, env)
     runts = 0
     for corner in CORNERS:
@@ -276,8 +289,9 @@ def flow(work, rtl):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
-    if not rtl.is_file():
-        raise FlowError(f"missing {rtl}")
+    for path in rtl:
+        if not path.is_file():
+            raise FlowError(f"missing {path}")
 
     # The flow's make reuses whatever it finds, so every run starts empty
     if work == ROOT or work in ROOT.parents or (work / ".git").exists():
@@ -289,7 +303,7 @@ def flow(work, rtl):
     # small block cost a hundred times its work on a shared machine
     env = dict(os.environ, OMP_WAIT_POLICY="passive", TMPDIR="/tmp")
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-            f"WORK_HOME={work}", f"VERILOG_FILES={rtl}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
+            f"WORK_HOME={work}", f"VERILOG_FILES={' '.join(str(path) for path in rtl)}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
     run(make, work / "flow.log", work, env)
 
     run(make + [f"print-{corner.upper()}_LIB_FILES" for corner in CORNERS], work / "libraries.log", work, env)
@@ -322,12 +336,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     default_work = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if "SIGNOFF_DIR" in os.environ else ROOT / "build/flow"
     parser.add_argument("--work", type=Path, default=default_work, help="run folder (emptied first)")
-    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl/unaset_port.sv")
+    parser.add_argument("--rtl", type=Path, nargs="+", default=[ROOT / path for path in RTL])
     args = parser.parse_args()
 
     start = time.monotonic()
     try:
-        setup, hold, violations, runts = flow(args.work.resolve(), args.rtl.resolve())
+        setup, hold, violations, runts = flow(args.work.resolve(), [path.resolve() for path in args.rtl])
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-# Routed host port at one corner, for flow/run_flow.py
+# Routed host port and self-test at one corner, for flow/run_flow.py
 
 set corner $::env(FLOW_CORNER)
 define_corners $corner
@@ -21,17 +21,17 @@ report_checks -path_delay min -corner $corner -format full_clock_expanded -digit
 
 # The worst setup and hold path of each kind, so that a kind that is not timed shows
 foreach {kind from to} {
-  csb_gate     {}                                  {csb_gate/B}
-  soc_inputs   {req we addr[*] wdata[*]}           {}
+  csb_gate     {}                                  {port.csb_gate/B}
+  soc_inputs   {req we addr[*] wdata[*] bist_start} {}
   reset        {rst_n}                             {}
   macro_output {q[*]}                              {}
   macro_inputs {}                                  {web a[*] d[*]}
-  soc_outputs  {}                                  {rdata[*] rvalid}
+  soc_outputs  {}                                  {rdata[*] rvalid bist_busy bist_done bist_pass bist_fail_*}
 } {
   puts "flow paths $kind"
   set ends {}
   if {$from ne {}} { lappend ends -from [get_ports $from] }
-  if {$to eq {csb_gate/B}} {
+  if {$to eq {port.csb_gate/B}} {
     lappend ends -to [get_pins $to]
   } elseif {$to ne {}} {
     lappend ends -to [get_ports $to]

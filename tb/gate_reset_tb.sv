@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Routed netlist of the port, with the flow's SDF delays, reset from the states that made the
+// Routed netlist of the port and its self-test, with the flow's SDF delays, reset from the states that made the
 // first port's CSB glitch: after an odd number of requests, with the port idle, at every 0.25 ns
 // of the clock period, and in the high half of a request cycle, before CSB falls. It prints the
 // CSB low pulses shorter than the 0.5 ns of the timing table.
@@ -23,10 +23,20 @@ module gate_reset_tb;
     logic [3:0]  a;
     logic [15:0] d;
     logic [15:0] q = '0;
+    logic        bist_busy;
+    logic        bist_done;
+    logic        bist_pass;
+    logic [3:0]  bist_fail_address;
+    logic [15:0] bist_fail_expected;
+    logic [15:0] bist_fail_read;
 
-    unaset_port port (
+    unaset_host host (
         .clk(clk), .rst_n(rst_n), .req(req), .we(we), .addr(addr), .wdata(wdata),
-        .rdata(rdata), .rvalid(rvalid), .csb(csb), .web(web), .a(a), .d(d), .q(q)
+        .rdata(rdata), .rvalid(rvalid),
+        .bist_start(1'b0), .bist_busy(bist_busy), .bist_done(bist_done), .bist_pass(bist_pass),
+        .bist_fail_address(bist_fail_address), .bist_fail_expected(bist_fail_expected),
+        .bist_fail_read(bist_fail_read),
+        .csb(csb), .web(web), .a(a), .d(d), .q(q)
     );
 
     initial begin
@@ -35,7 +45,7 @@ module gate_reset_tb;
             $display("gate reset bench: no +sdf= file");
             $fatal(1);
         end
-        $sdf_annotate(sdf, port);
+        $sdf_annotate(sdf, host);
     end
 
     always #(PERIOD / 2) clk = !clk;

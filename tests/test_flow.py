@@ -42,9 +42,9 @@ def test_setup_from_fast_and_hold_from_slow():
 
 def test_recorded_routed_reports():
     routed = reports("routed")
-    assert run_flow.parse_timing(routed["slow"], "slow") == (0.6721, 0.2224)
-    assert run_flow.parse_timing(routed["fast"], "fast") == (1.0208, 0.1249)
-    assert run_flow.worst_slack(routed) == (0.6721, 0.1249)
+    assert run_flow.parse_timing(routed["slow"], "slow") == (0.7794, 0.2357)
+    assert run_flow.parse_timing(routed["fast"], "fast") == (1.0738, 0.1084)
+    assert run_flow.worst_slack(routed) == (0.7794, 0.1084)
 
 
 @pytest.mark.parametrize("name", ["unlisted_warning", "missing_group", "zero_latency"])
@@ -54,7 +54,7 @@ def test_faulty_report_fails(name):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("0.4903    6.7403   clock network delay (propagated)", "0.4903    6.7403   clock network delay (ideal)"),
+    ("0.5239    6.7739   clock network delay (propagated)", "0.5239    6.7739   clock network delay (ideal)"),
     ("flow paths soc_outputs\n", "flow paths soc_output\n"),
     ("flow paths macro_output\nmin_delay/hold group clk\n", "flow paths macro_output\nNo paths found.\n"),
     ("flow csb latency\n", ""),
@@ -97,12 +97,15 @@ def test_recorded_csb_gate():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("sg13g2_nand2b_2 csb_gate", "sg13g2_nand2_2 csb_gate"),
-    ("sg13g2_nand2b_2 csb_gate", "sg13g2_nand2b_2 csb_nand"),
-    ("sg13g2_buf_1 output45", "sg13g2_inv_1 output45"),
-    ("sg13g2_buf_4 clkbuf_1_0__f_clk", "sg13g2_inv_1 clkbuf_1_0__f_clk"),
-    ("sg13g2_dfrbpq_1 \\launched$_DFF_PN0_  (.RESET_B(net105),\n    .D(net21),\n    .Q(launched)",
-     "sg13g2_mux2_1 \\launched$_DFF_PN0_  (.S(net105),\n    .A0(net21),\n    .X(launched)"),
+    ("sg13g2_nand2b_2 \\port.csb_gate", "sg13g2_nand2_2 \\port.csb_gate"),
+    ("sg13g2_nand2b_2 \\port.csb_gate", "sg13g2_nand2b_2 \\port.csb_nand"),
+    ("sg13g2_nand2b_2 \\port.csb_gate", "sg13g2_nand2b_2 csb_gate"),
+    ("sg13g2_buf_1 output85", "sg13g2_inv_1 output85"),
+    ("sg13g2_buf_8 clkbuf_1_0__f_clk", "sg13g2_inv_1 clkbuf_1_0__f_clk"),
+    ("sg13g2_dfrbpq_1 \\port.launched$_DFF_PN0_  (.RESET_B(\\bist.reset_sync[1] ),\n    .D(_131_),\n"
+     "    .Q(\\port.launched )",
+     "sg13g2_mux2_1 \\port.launched$_DFF_PN0_  (.S(\\bist.reset_sync[1] ),\n    .A0(_131_),\n"
+     "    .X(\\port.launched )"),
 ])
 def test_csb_not_from_one_gate_fails(old, new):
     text = (CASES / "routed_csb.v").read_text()
@@ -118,6 +121,16 @@ def test_sdf_for_icarus():
     assert "(IOPATH S X (0.2121) (0.2637))" in text
     assert "(REMOVAL (posedge RESET_B) (posedge CLK) (-0.2639))" in text
     assert text.count("(CELL\n") == 4
+
+
+def test_flattened_names_for_icarus():
+    sdf = ("  (INSTANCE port\\.launched\\$_DFF_PN0_)\n"
+           "    (INTERCONNECT port\\.launched\\$_DFF_PN0_/Q port\\.csb_gate/B (0.0003::0.0003) (0.0003::0.0003))\n")
+    assert run_flow.icarus_sdf(sdf) == ("  (INSTANCE port_launched\\$_DFF_PN0_)\n"
+                                        "    (INTERCONNECT port_launched\\$_DFF_PN0_/Q port_csb_gate/B (0.0003) (0.0003))\n")
+    netlist = " sg13g2_nand2b_2 \\port.csb_gate  (.Y(net70),\n    .A_N(clknet_0_clk),\n    .B(\\port.launched ));\n"
+    assert run_flow.icarus_netlist(netlist) == (
+        " sg13g2_nand2b_2 \\port_csb_gate  (.Y(net70),\n    .A_N(clknet_0_clk),\n    .B(\\port_launched ));\n")
 
 
 def test_runts_figure():
