@@ -61,6 +61,14 @@ offset-far: netlists layout
 logic:
 	$(PYTHON) tb/run_logic.py
 
+# the self-test's own macro cycles on the transistor macro at tt and ss_cold, outside CI. The whole
+# run is 480 cycles and takes hours; MARCH_CYCLES=N keeps the first N.
+.PHONY: march
+march: netlists layout
+	$(PYTHON) benches/march_deck.py deck $(if $(MARCH_CYCLES),--cycles $(MARCH_CYCLES))
+	signoff sim build/march/march.toml march --corner tt --out build/march/tt
+	signoff sim build/march/march.toml march --corner ss_cold --out build/march/ss_cold
+
 # host port through the stock ORFS flow
 .PHONY: flow
 flow:
