@@ -4,7 +4,7 @@
 // macro cycle gets the port's own CSB timing. A rising edge on start runs the six elements over the
 // 16 words three times, with the solid backgrounds 0x0000 and 0xFFFF and with a checkerboard of
 // 0x5555 and 0xAAAA by word, issuing one request a clock. Each read is compared when the port flags
-// it with rvalid, two edges after its request, and the first mismatch is kept until the next run.
+// it with rvalid, three edges after its request, and the first mismatch is kept until the next run.
 module unaset_bist (
     input  logic        clk,
     input  logic        rst_n,
