@@ -72,6 +72,12 @@ def test_planted_march_misses_are_counted():
     assert run_logic.parse_figures(text, MARCH_FIGURES)["logic.march_unexpected_misses"] > 0
 
 
+def test_listed_miss_upward_element():
+    # The bench does not catch a fourth element that steps upwards, so this case stays as a miss
+    text = (ROOT / "tests" / "cases" / "march" / "march_tb_element_upward.log").read_text()
+    assert run_logic.parse_figures(text, MARCH_FIGURES)["logic.march_unexpected_misses"] == 0
+
+
 @pytest.mark.parametrize("figure", ["logic.march_faults", "logic.march_unexpected_misses",
                                     "logic.march_decoder_none_detected"])
 def test_march_figure_missing_fails(figure):
