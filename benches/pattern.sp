@@ -5,10 +5,9 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-* this bench counts bits, so it runs loose: reltol=5e-3 and a 100 ps largest step moved the Q edges
-* by at most 23 ps at sf_cold against reltol=2e-3 and 50 ps, for a quarter less time (design notes,
-* Simulator settings); at ss_cold its operating point needs the access bench's iteration limits
-.option method=gear klu reltol=5e-3 itl1=500 itl6=200
+* this bench counts bits, so it runs loose (design notes, Simulator settings); rshunt puts 1 pS from
+* every node to ground, without which the operating point at ss_cold was not found
+.option method=gear klu reltol=5e-3 itl1=500 itl6=200 rshunt=1e12
 * far column start state by its schematic names where far_view_schematic = 1
 .param far_view_schematic=0
 .include benches/generated/macro_start.inc

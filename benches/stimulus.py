@@ -175,9 +175,9 @@ def main():
     pattern += [("r", word) for word in range(16)]
     pattern += [("w", word, checkerboard(word) ^ 0xFFFF) for word in range(16)]
     pattern += [("r", word) for word in range(16)]
-    # 100 ps with the deck's reltol=5e-3; at reltol=2e-3 a 90 ps step once ran into a sense event at
-    # sf_cold and stopped on 'timestep too small' (design notes, Simulator settings)
-    write("pattern", pattern, largest_step=100)
+    # 80 ps: at 100 ps the run at ff_hot stopped on 'timestep too small' at a CSB rise (design notes,
+    # Simulator settings)
+    write("pattern", pattern, largest_step=80)
 
     # The early read of word 0 follows a write of the opposite data to word 5, and Q holds that data
     # from the read before, so a lost or wrong early read shows on every bit
