@@ -233,12 +233,80 @@ rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM mac
    * - Q to rdata
      - 6.25 ns less the CSB launch, against the 5 ns access limit; 0.67 ns of slack at the slow corner
 
+Self-test
+---------
+
+rtl/unaset_host.sv puts a March C- self-test in front of the host port's request interface. A rising edge on ``bist_start``, sampled on a rising clock edge, runs the elements up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0 and up r0 over the 16 words, three times: with the backgrounds 0x0000 and 0xFFFF, and with a checkerboard of 0x5555 and 0xAAAA by word, so that every read of the checkerboard moves Q. That is 480 macro cycles, one a clock, and ``bist_done`` rises 485 clocks after the start edge, about 6.1 us at 80 MHz. While ``bist_busy`` is high the self-test owns the port and SoC requests are ignored. The results hold until the next start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - bist_start
+     - input
+     - A rising edge starts the self-test, ignored while it runs
+   * - bist_busy
+     - output
+     - The self-test owns the port
+   * - bist_done
+     - output
+     - Run finished, results valid
+   * - bist_pass
+     - output
+     - Done, and no read differed
+   * - bist_fail_address[3:0]
+     - output
+     - Address of the first failing read
+   * - bist_fail_expected[15:0], bist_fail_read[15:0]
+     - output
+     - The word that read should give, and the word it gave
+
+Coverage, from the macro model with one fault at a time injected by the testbench into its own copy (tb/march_tb.sv, ``python3 tb/run_logic.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault class
+     - Faults
+     - Detected
+   * - Stuck-at 0 and 1
+     - 512
+     - 512
+   * - Transition up and down
+     - 512
+     - 512
+   * - Inversion coupling, neighbouring words
+     - 960
+     - 960
+   * - Idempotent coupling, neighbouring words
+     - 1920
+     - 1920
+   * - Inversion coupling, neighbouring bits
+     - 960
+     - 960
+   * - Idempotent coupling, neighbouring bits
+     - 1920
+     - 1920
+   * - Two addresses on one word
+     - 240
+     - 240
+   * - One address on no word
+     - 32
+     - 32
+   * - Deceptive destructive read (expected miss)
+     - 512
+     - 0
+
+March C- cannot see a read that returns the right word and then flips the cell, because every read is followed by a write of the same word or by the end of its background. Catching it needs two reads in a row. The self-test has not yet run on the transistor macro beyond the first 20 cycles at tt (``make march MARCH_CYCLES=20``, 0 bits wrong).
+
 Model
 -----
 
-model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. MODEL_FIGURES
+model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.365 ns against 1.351 ns for the whole macro with the far column extracted, an error of 1.1% (model bench in the CI run of CIRUN). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
 
-Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records with the first model, whose access was the sum of two block runs) the slowest access is 2.70 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 302 mV (ff_hot and sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 328 mV (sf_cold) and no draw is left without margin.
+Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.88 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 285 mV (sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 279 mV (sf_cold) and no draw is left without margin.
 
 Changes from the 1986 design
 ----------------------------

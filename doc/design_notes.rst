@@ -250,6 +250,8 @@ With trtol=3 and 50 ps, READY after the write moved from 4.497 ns (reference) to
 
 The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, was tried at a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps, and at the five corners of a whole run it read every bit, but at two crossings (``make crossings``: ss, -40 C, 1.08 V with bcs, and ff, -40 C, 1.32 V with wcs) it stopped on 'timestep too small', once in the supply ramp at 44.5 ns and once at the first CSB fall, so it keeps 100 ps. The split bench steps at 20 ps, which moves the split by under 0.5% against 10 ps (and 10 ps did against 5 ps), and its record ends at 2.6 ns, since SET crosses half the supply by 1.85 ns at the slowest corner and sample. Its threshold sweep now spans 0.1 to 0.8 V at 10 mV, and 10 mV steps with linear interpolation give the threshold within 0.2 mV of 1 mV steps at tt: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
 
+With the detector's repeater and the earlier WLF sense (Detector output run) the pattern bench failed at three corners of the CI run of 7270611: at ss_cold no operating point was found, and at ff_hot and sf_cold ngspice stopped on 'timestep too small' at a CSB rise (302.6 and 258.3 ns), in the bench's CSB buffer. With rshunt=1e12, which puts 1 pS from every node to ground, the operating point at ss_cold was found at once, and sf_cold, ss_cold and tt read 512 of 512 bits, but ff_hot stopped at the same instant. A largest step of 80 ps, a reltol of 3e-3 and trtol=3 each let ff_hot read every bit (708, 759 and 811 CPU-seconds on a loaded machine, against 706 s for the run at 100 ps that stopped at 94% of its record). The pattern bench now runs at 80 ps with rshunt. The 1 pS moved the split of one split sample by 0.01 mV and a macro read's access not at all (2.2583 ns at ss_cold either way), but the bench that carries it is the pattern bench alone, whose figure is a bit count.
+
 Earlier settings:
 
 The pattern bench counts bits, so it runs with reltol=2e-3. We checked that on one pattern run at tt and one at ss_cold, each against the same deck at the default reltol: every bit read right in all four runs, the Q edges moved by at most 22 ps at tt and 45 ps at ss_cold (19 ps later in the median at ss_cold, about 1% of the access), and the runs took 20% fewer Newton iterations and 28% fewer time points. The split bench finds the tail threshold from a DC sweep of a lone tail device, which solves the whole deck at each step. At 5 mV steps in place of 1 mV the threshold moved by 0.07 mV at tt (0.37159 against 0.37166 V) and the sweep took less than half the time. The start-up bench ramps the supply in 50 ns in place of 200 ns and starts the first cycle 50 ns after the ramp, which is still thousands of gate delays, so every node follows the supply.
@@ -442,9 +444,9 @@ The model builds the access from its own equations, and each stage says whether 
 
 The front end and the output stage are gate chains. Each gate's delay is (A W_drain + B W_gate + R C_wire)/W_drive, with A, B and R for each edge fitted on three inverter chains that differ only in one stage's load (model/decks/gate_delay.sp), and the drive widths and loads are read from the macro's flattened netlist. The front end takes the slower of the two predecoder branches. SET to the decision is the common-mode fall of both sense nodes to half the supply on their net discharge current, plus tau ln((VDD/2)/split), where tau = C/gm at the latch's metastable point from a DC run (model/decks/latch.sp, gm 242.7 uS and C 18.6 fF at tt). No parameter comes from the macro's read. The front-end deck still runs, but only to print its own figure beside the model's.
 
-The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, extracted far column, schematic cells, 3.7 CPU-minutes) gave 1.365 ns from the model against 1.364 ns for the whole macro, an error of 0.08% against the limit of 10%. The stages agree less closely, and their errors largely cancel. The front end is 27 ps under the front-end block because the word line's wire resistance and the input slopes are left out, and word line to SET is 19 ps under the read column because the linear FS fall leaves out the word line's own rise. SET to Q is 76 ps over the block, because the common-mode fall and the regeneration are added although the pair already gains during the fall. Nothing was tuned to close these gaps. The first model, whose access was the sum of the front-end and read-column runs that split the macro's own read, gave 1.335 ns against 1.364 ns (2.1%) on the same circuit. Before this macro's detector got its repeater (Detector output run), the figures above were made on the circuit without it.
+The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, extracted far column, schematic cells, 3.7 CPU-minutes) gave 1.365 ns from the model against 1.364 ns for the whole macro, an error of 0.08% against the limit of 10%, on the circuit before the detector's repeater (Detector output run). With the repeater the macro reads in 1.351 ns and the error is 1.05% (CI run of CIRUN); the model's access did not change, because none of its stages passes through the repeater. The stages agree less closely, and their errors largely cancel. The front end is 27 ps under the front-end block because the word line's wire resistance and the input slopes are left out, and word line to SET is 19 ps under the read column because the linear FS fall leaves out the word line's own rise. SET to Q is 76 ps over the block, because the common-mode fall and the regeneration are added although the pair already gains during the fall. Nothing was tuned to close these gaps. The first model, whose access was the sum of the front-end and read-column runs that split the macro's own read, gave 1.335 ns against 1.364 ns (2.1%) on the same circuit.
 
-``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. The table below is the first model's, whose access was the sum of the two block runs. With the access from the equations, only tt has been rerun so far (own point 1.365 ns, slowest 2.151 ns at 1.0 V and -40 C, least margin 320 mV at 1.0 V and 105 C, least split of 1,000 draws 338 mV, no draw without margin; ``python3 model/records.py tt``, 9.2 CPU-minutes). The other four corners stay to be rerun. In its first run the offset search failed at four points of tt and ss_cold, because it asked for a full decision of every amplifier at each halving and not only at the two ends of the range, as the offset bench does. With that fixed, tt and ss_cold were rerun and every point gave a fit. The ff_hot, sf_cold and fs_hot figures below come from the first run, whose points there all fitted. The figures are the model's.
+``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. The table is from its run with the access from the model's equations and the detector's repeater in the block runs' cell list (commit f9e978c's records configuration, 59.3 CPU-minutes), and every point gave a fit. The figures are the model's.
 
 .. list-table::
    :header-rows: 1
@@ -457,39 +459,39 @@ The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, ex
      - 1,000 draws: least split
      - Draws without margin
    * - tt
-     - 1.249 ns
-     - 409 mV
-     - 2.028 ns (1.0 V, -40 C)
-     - 340 mV (1.0 V, 105 C)
-     - 392 mV
+     - 1.365 ns
+     - 367 mV
+     - 2.151 ns (1.0 V, -40 C)
+     - 320 mV (1.0 V, 105 C)
+     - 338 mV
      - 0
    * - ss_cold
-     - 2.069 ns
-     - 432 mV
-     - 2.697 ns (1.0 V, -40 C)
-     - 374 mV (1.0 V, 105 C)
-     - 374 mV
+     - 2.223 ns
+     - 394 mV
+     - 2.879 ns (1.0 V, -40 C)
+     - 343 mV (1.0 V, 105 C)
+     - 310 mV
      - 0
    * - ff_hot
-     - 0.886 ns
-     - 337 mV
-     - 1.524 ns (1.0 V, -40 C)
-     - 302 mV (1.0 V, 105 C)
-     - 345 mV
-     - 0
-   * - sf_cold
-     - 1.603 ns
-     - 365 mV
-     - 2.024 ns (1.0 V, -40 C)
-     - 302 mV (1.0 V, 105 C)
+     - 0.993 ns
+     - 331 mV
+     - 1.628 ns (1.0 V, -40 C)
+     - 296 mV (1.0 V, 105 C)
      - 328 mV
      - 0
+   * - sf_cold
+     - 1.783 ns
+     - 334 mV
+     - 2.246 ns (1.0 V, -40 C)
+     - 285 mV (1.0 V, 105 C)
+     - 279 mV
+     - 0
    * - fs_hot
-     - 1.617 ns
-     - 394 mV
-     - 2.043 ns (1.0 V, -40 C)
-     - 382 mV (1.0 V, 105 C)
-     - 373 mV
+     - 1.708 ns
+     - 363 mV
+     - 2.096 ns (1.0 V, -40 C)
+     - 357 mV (1.0 V, 105 C)
+     - 328 mV
      - 0
 
 No point misses the 5 ns access or the 80 mV split, and every margin is positive. The grid is the four corners of the supply and temperature range, not a finer sweep.
@@ -504,6 +506,15 @@ The Icarus testbench (tb/logic_tb.sv) runs the port against the SystemVerilog mo
 ``python3 flow/run_flow.py`` (the flow bench) takes the port through the stock OpenROAD flow on ihp-sg13g2 and times the routed, extracted layout at the slow and fast corners, each in its own OpenROAD session, with a 5% derate and propagated clocks. CSB is a generated clock on the csb output, A, D and WEB are constrained against its fall, and Q arrives 5 ns after it. OpenSTA infers no clock gating check on the CSB gate, so two data checks in flow/constraint.sdc require the request to change after the clock rises at the gate and before it falls. The script fails on any warning that its table does not list with a reason, requires the clk, csb and asynchronous path groups, a setup and a hold path of each kind (the CSB gate, SoC inputs, reset, Q, the macro's inputs and the SoC outputs), a propagated non-zero CSB latency, and a routed netlist that drives csb from the one gate through buffers only. It then runs the routed netlist at gate level with each corner's SDF (tb/gate_reset_tb.sv), resetting the port after one or three requests at every 0.25 ns of the period, and counts the CSB low pulses shorter than 0.5 ns. A gate-level run with inertial delays can swallow a runt narrower than a gate's delay, so the construction and the gate's timed checks are the proof and this run is a check beside them. It found 98 pulses of 0.33 ns on the first port's netlist.
 
 In ``signoff sim signoff/unaset.toml flow`` (79 CPU-seconds) the worst setup slack was 0.672 ns at the slow corner, on Q into rdata (0.046 ns with the first port, whose CSB launch through the toggle flip-flop and XNOR took about 1.09 ns against 0.49 ns now). The worst hold slack was 0.125 ns at the fast corner, on the reset synchroniser. There was no route or antenna violation and no CSB pulse under 0.5 ns at either corner, and the CSB gate's request held 0.50 ns (slow) and 0.21 ns (fast) after the clock rose at the gate. OpenSTA writes the flip-flop's reset-to-Q delay as zero, so the gate-level run sees a reset's skew only through buffers and wires, and Icarus skips the SDF's timing checks and its conditional mux delays. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
+
+Self-test
+---------
+
+The March C- self-test (rtl/unaset_bist.sv) drives the port's request interface rather than the macro's pins, so it cannot change CSB's timing. Each read is compared when the port flags it with rvalid, three edges after its request, and the expected word follows through three stages. tb/march_tb.sv runs the self-test once against the macro model and then once for each of 7,568 faults injected into the bench's own copy of the model (tb/march_macro.sv). It detects 7,056, and the 512 that it passes are the deceptive destructive reads that March C- cannot see (datasheet, Self-test). The checkerboard is what catches idempotent coupling between neighbouring bits, because with solid backgrounds both bits are always written to the same level. The planted fault stops the test after two backgrounds, and the bench then passes 960 of those faults. A first planted slip, the fourth element stepping upwards, was not caught, since the other elements and backgrounds seem to cover that order; it stays in tests/cases/march as a listed miss, with its recorded run and a test that asserts that it is missed.
+
+The first flow run of the port with its self-test had one CSB low pulse of 0.35 ns in the gate-level reset run. Synthesis had merged the self-test's two-stage reset synchroniser with the port's, so the port's request flop sat behind four buffers and a hold delay cell, and CSB could fall before a reset just ahead of the falling edge had cleared the request. The self-test now leaves reset from a third stage, and the rerun has no short pulse. The flow flattens the design, so Icarus could not match the SDF's escaped instance names with dots, and the gate-level run changes those dots to underscores in its copies of the netlist and the SDF. In ``signoff sim signoff/unaset.toml flow`` the port with its self-test has 0.779 ns of setup slack at the slow corner and 0.108 ns of hold slack at the fast corner (157 CPU-seconds).
+
+``make march`` turns the self-test's own macro cycles, written by an Icarus run against the fault-free model (tb/march_trace_tb.sv), into a deck for the transistor macro (benches/march_deck.py) and checks every read against the expected word. The deck uses the macro benches' 5 ns cycle rather than the port's 12.5 ns clock. At a 100 ps largest step it stopped on 'timestep too small' at the first WEB rise at tt, so it steps at 50 ps. Only the first 20 cycles have run on the transistors (tt, 2 reads, 0 bits wrong, about 7.6 minutes of ngspice). The whole run of 480 cycles takes about three hours a corner and has not been run at tt or ss_cold.
 
 Bench run time
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47. R40 (the documents brought up from one run) and R41 (a 0.5 ns CSB high pulse on the transistors) are still open, and so is the March C- self-test that the review asked for. Findings that are not fully mended say so, and stay in signoff/pending.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47. R40 (the documents brought up from one run) and R41 (a 0.5 ns CSB high pulse on the transistors) are still open, and the self-test has run on the transistor macro for its first 20 cycles only. Findings that are not fully mended say so, and stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1

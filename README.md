@@ -64,6 +64,8 @@ That run took 186.7 CPU-minutes by `time` (30.7 minutes on 8 cores), within the 
 
 rtl/unaset_port.sv gives the SoC one request per rising clock edge and read data one cycle later. It drives the macro's CSB from one kit gate, the NAND of the registered request and the low clock, so CSB falls on the falling edge of a request cycle, rises on the next rising edge, and a reset can only raise it. At 80 MHz the macro gets about 5 ns of setup and 6 ns of hold. rtl/unaset_macro.sv is a SystemVerilog model of the macro with its timing as parameters, for the port's testbench and an SoC's simulations, and tb/timing_tb.sv tests its timing checks at each limit. flow/run_flow.py takes the port through the stock OpenROAD flow, fails on any warning that it does not list, and runs the routed netlist at gate level through resets.
 
+rtl/unaset_host.sv puts a March C- self-test (rtl/unaset_bist.sv) in front of the port's request interface, so every cycle of the test has the port's CSB timing. The SoC starts it with a rising edge on `bist_start` and reads `bist_done`, `bist_pass` and the first failing address, expected word and read word. tb/march_tb.sv counts the memory faults that it detects, injected into the bench's own copy of the macro model, and `make march` (outside CI) replays the test's own cycles on the transistor macro at tt and ss_cold (`MARCH_CYCLES=N` keeps the first N cycles, since the whole run takes hours a corner).
+
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts (FLOW_HOME), and the IHP SG13G2 PDK under PDK_ROOT.
