@@ -160,7 +160,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
 
 Our own rows in the same run: precharge starts at least 551 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.61 ns after a write (ss_cold, 105 C, against 4.7 ns), SET to the far end of the word line falling takes at most 261 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, no Q bit moves in a write, and the read whose CSB falls before READY is right at every corner. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
 
-The read energy is missed by 4%. The bitline restore, the control's clock and enable lines and the output latches take most of it (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts that brought it from 2.66 to 2.09 pJ).
+The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
 
 Plots
 -----

@@ -154,7 +154,7 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
    * - R29
      - high
      - Read energy 2.66 pJ steady against 2 pJ, every node swinging fully.
-     - Second cut: read-gated NAND output latch, word line ended from the detector, 0.15 um cell access devices, smaller latch pair, tails and precharge, detector reset without a fight, narrower control pull-ups; then a tail of 0.7 um, decoupling devices of 0.3 um, read gates of 0.3 um and precharge of 0.35 um. 2.09 pJ extracted, with the access at ss_cold 8% over the first cut's. Not met; the attempts that cost more than they saved, or cost more than 10% of access, are in the design notes.
+     - Second cut: read-gated NAND output latch, word line ended from the detector, 0.15 um cell access devices, smaller latch pair, tails and precharge, detector reset without a fight, narrower control pull-ups; then a tail of 0.7 um, decoupling devices of 0.3 um, read gates of 0.3 um and precharge of 0.35 um. Not met; the figure is in signoff/pending, and the four rounds of attempts, with those that cost more than they saved or more than 10% of access, are in the design notes.
      - read_energy row, in signoff/pending; design notes, Read energy.
    * - R30
      - high
