@@ -5,8 +5,9 @@
 
 Vdd_macro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-* settings and the 1 pS shunt on every node explained in the design notes (Simulator settings)
-.option method=gear klu itl1=500 itl6=200 trtol=3 rshunt=1e12
+* the operating point at ss_cold and -40 C runs out of the default 100 Newton iterations in gmin stepping;
+* trtol=3 with a 50 ps largest step keeps the access within 1.4% of reltol=1e-4 at 20 ps (design notes)
+.option method=gear klu itl1=500 itl6=200 trtol=3
 * far column start state by its schematic names where far_view_schematic = 1
 .param far_view_schematic=0
 .include benches/generated/macro_start.inc

@@ -6,8 +6,7 @@
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-* 1 pS from every node to ground, for the operating point (design notes, Simulator settings)
-.option method=gear klu rshunt=1e12
+.option method=gear klu
 
 * precharge off at 0.5 ns, row 15 selected at 1 ns, through kit buffers and a real word-line driver
 Vpre preb_src 0 PWL(0 0 0.5n 0 0.6n {vdd})

@@ -62,7 +62,7 @@ The figures hold at every corner of the table below. The benches drive every inp
 Specification rows
 ------------------
 
-Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
+Every figure below comes from the CI run (``.ci/run``) of commit CIRUN in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - Status
    * - Read access, CSB fall to the last Q valid
      - 5 ns at most
-     - 2.28 ns
+     - 2.26 ns
      - ss_cold, -40 C
      - macro, far column extracted
      - met
@@ -87,7 +87,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - met
    * - Bitline split when the sense amplifier sets, worst of 25 samples
      - 80 mV at least
-     - 341 mV
+     - SPLITW mV
      - sf_cold
      - row bench, far column extracted
      - met
@@ -111,7 +111,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - met
    * - Read energy at 100 MHz, 1.2 V, 27 C, every read flipping 16 bits
      - 2 pJ at most
-     - 2.09 pJ
+     - 2.12 pJ
      - tt
      - macro, far column extracted
      - missed
@@ -123,7 +123,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - met
    * - Model access against the extracted transistors
      - 10% at most
-     - 2.1%
+     - 1.1%
      - tt
      - model against the macro, far column extracted
      - met
@@ -141,15 +141,15 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - met
    * - Host port setup slack, slow and fast corners, 5% derate
      - 0 ns at least
-     - 0.046 ns
+     - 0.779 ns
      - slow corner
-     - routed layout of the port
+     - routed layout of the port and its self-test
      - met
    * - Host port hold slack, slow and fast corners, 5% derate
      - 0 ns at least
-     - 0.125 ns
+     - 0.108 ns
      - fast corner
-     - routed layout of the port
+     - routed layout of the port and its self-test
      - met
    * - Host port detailed-route violations
      - 0
@@ -158,7 +158,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 54a77bf in a cl
      - routed layout of the port
      - met
 
-Our own rows in the same run: precharge starts at least 551 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.61 ns after a write (ss_cold, 105 C, against 4.7 ns), SET to the far end of the word line falling takes at most 261 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, no Q bit moves in a write, and the read whose CSB falls before READY is right at every corner. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
+Our own rows in the same run: precharge starts at least 392 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.55 ns after a write (ss_cold, -40 C, against 4.7 ns), SET to the far end of the word line falling takes at most 400 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, no Q bit moves in a write, and the read whose CSB falls before READY is right at every corner. The macro model passes its 30 timing cases, the routed port shows no CSB pulse under 0.5 ns at gate level, and the self-test passes on the model and misses no injected fault besides the expected ones. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
 
 The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
 

@@ -250,7 +250,7 @@ With trtol=3 and 50 ps, READY after the write moved from 4.497 ns (reference) to
 
 The pattern deck at sf_cold, where it once stopped: reltol=2e-3 with 50 ps (CI until then, about 1,100 s), reltol=2e-3 with 100 ps (1,007 s), reltol=5e-3 with 100 ps (758 s), reltol=2e-3 with 100 ps and trtol=1 (1,654 s), and reltol=2e-3 with 100 ps, vntol=1e-4 and abstol=1e-10, which stopped on 'timestep too small' at 188 ns. Every finished run read 512 of 512 bits. Against the run at reltol=2e-3 and 50 ps, reltol=5e-3 with 100 ps moved the 488 Q edges by at most 23 ps (median 8.6 ps later) and kept every one, so the pattern bench now runs at reltol=5e-3 and 100 ps. The start-up bench, whose figure is also a bit count, was tried at a 500 ps largest step: at ss_cold it read 16 of 16 bits in 84 s against about 125 s at 100 ps, and at the five corners of a whole run it read every bit, but at two crossings (``make crossings``: ss, -40 C, 1.08 V with bcs, and ff, -40 C, 1.32 V with wcs) it stopped on 'timestep too small', once in the supply ramp at 44.5 ns and once at the first CSB fall, so it keeps 100 ps. The split bench steps at 20 ps, which moves the split by under 0.5% against 10 ps (and 10 ps did against 5 ps), and its record ends at 2.6 ns, since SET crosses half the supply by 1.85 ns at the slowest corner and sample. Its threshold sweep now spans 0.1 to 0.8 V at 10 mV, and 10 mV steps with linear interpolation give the threshold within 0.2 mV of 1 mV steps at tt: the lone finger's threshold fell between 0.24 and 0.53 V over the five corners and two samples each, and at tt the threshold moved by 0.13 mV against 1 mV steps; the sweep at 5 mV over 0 to 1 V had taken 3.6 of the 15.1 s of a split run alone on the machine.
 
-With the detector's repeater and the earlier WLF sense (Detector output run) the pattern bench failed at three corners of the CI run of 7270611: at ss_cold no operating point was found, and at ff_hot and sf_cold ngspice stopped on 'timestep too small' at a CSB rise (302.6 and 258.3 ns), in the bench's CSB buffer. With rshunt=1e12, which puts 1 pS from every node to ground, the operating point at ss_cold was found at once, and sf_cold, ss_cold and tt read 512 of 512 bits, but ff_hot stopped at the same instant. A largest step of 80 ps, a reltol of 3e-3 and trtol=3 each let ff_hot read every bit (708, 759 and 811 CPU-seconds on a loaded machine, against 706 s for the run at 100 ps that stopped at 94% of its record). The pattern bench now runs at 80 ps with rshunt, and so it read 512 of 512 bits at all five corners (708 to 907 CPU-seconds a run, by hand on a loaded machine). In the next CI run (e377c33) 15 of the 125 split runs found their operating point only after true gmin stepping had failed, and took 45 s against 18 s for the others, and the whole run took 206.8 CPU-minutes. The split and access benches therefore carry the same shunt. It moved the split of ss_cold sample 5 by 0.012 mV and of tt sample 13 by 0.001 mV, and halved the run of the latter. In the access bench at ss_cold and -40 C it moved READY after the write by 0.2 ps and SET to the word line's end by 1 fs, and left the access at 2.2583 ns. The leakage bench, whose figure is a few nA, has no shunt.
+With the detector's repeater and the earlier WLF sense (Detector output run) the pattern bench failed at three corners of the CI run of 7270611: at ss_cold no operating point was found, and at ff_hot and sf_cold ngspice stopped on 'timestep too small' at a CSB rise (302.6 and 258.3 ns), in the bench's CSB buffer. With rshunt=1e12, which puts 1 pS from every node to ground, the operating point at ss_cold was found at once, and sf_cold, ss_cold and tt read 512 of 512 bits, but ff_hot stopped at the same instant. A largest step of 80 ps, a reltol of 3e-3 and trtol=3 each let ff_hot read every bit (708, 759 and 811 CPU-seconds on a loaded machine, against 706 s for the run at 100 ps that stopped at 94% of its record). The pattern bench now runs at 80 ps with rshunt, and so it read 512 of 512 bits at all five corners (708 to 907 CPU-seconds a run, by hand on a loaded machine). In the next CI run (e377c33) 15 of the 125 split runs found their operating point only after true gmin stepping had failed, and took 45 s against 18 s for the others, and the whole run took 206.8 CPU-minutes. The same shunt in the split and access benches moved the split of ss_cold sample 5 by 0.012 mV and the access bench's figures by under 1 ps, but in the CI run of 3f641c0 two split runs (ss_cold samples among them) then found no operating point at all, and that run took 227 CPU-minutes with a fresh-clone ``make`` beside it. The split and access benches therefore went back to their settings of e377c33, and only the pattern bench carries the shunt. The leakage bench, whose figure is a few nA, never had one.
 
 Earlier settings:
 

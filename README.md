@@ -27,38 +27,42 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit 54a77bf in a clean clone with an empty HOME: one whole `signoff run` of each configuration, with the second cut of the read path (read-gated output latch, word line ended from the detector, 0.15 um cell access devices, a smaller sense amplifier, narrower precharge and control) and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match of 433 devices, split at least 418 mV at tt, ss_cold and ff_hot, extracted).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the self-test, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit CIRUN in a clean clone with an empty HOME: one whole `signoff run` of each configuration, with the second cut of the read path, the detector's output repeated for its run to the control, and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split at least 430 mV at tt, ss_cold and ff_hot, extracted).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 512 bits | 512 bits | 512 bits | tt | macro, far column extracted | met |
 | pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | macro, far column extracted | met |
-| access | at most 5 ns | 1.35 ns at -40 C, 1.42 ns at 105 C | 2.28 ns | ss_cold, -40 C | macro, far column extracted | met |
-| access_stretch | under 3.5 ns, printed only | as access | 2.28 ns | ss_cold, -40 C | macro, far column extracted | met |
-| split | at least 80 mV, worst of 25 samples | | 341 mV | sf_cold | row, far column extracted | met at every corner (341 to 572 mV over corners and samples) |
+| access | at most 5 ns | 1.33 ns at -40 C, 1.40 ns at 105 C | 2.26 ns | ss_cold, -40 C | macro, far column extracted | met |
+| access_stretch | under 3.5 ns, printed only | as access | 2.26 ns | ss_cold, -40 C | macro, far column extracted | met |
+| split | at least 80 mV, worst of 25 samples | | SPLITW mV | sf_cold | row, far column extracted | met at every corner (SPLITW to SPLITG mV over corners and samples) |
 | offset | at most 12 mV sigma | | 10.05 mV (30 samples) | fs_hot | schematic | met at every corner (9.64 to 10.05 mV) |
 | read_snm | at least 120 mV | | 194 mV | fs_hot | schematic | met at every corner |
 | leakage | at most 10 nA per bit | not run | 4.43 nA | ff_hot | schematic | met |
-| read_energy | at most 2 pJ | 2.09 pJ | 2.09 pJ | tt | macro, far column extracted | missed, see the design notes |
+| read_energy | at most 2 pJ | 2.12 pJ | 2.12 pJ | tt | macro, far column extracted | missed, see the design notes |
 | startup | 16 bits | 16 bits | 16 bits | every corner | macro, far column extracted | met |
-| model_agreement | at most 10% | 2.1% | 2.1% | tt | model against the macro, far column extracted | met |
+| model_agreement | at most 10% | 1.1% | 1.1% | tt | model against the macro, far column extracted | met |
 | logic_bench | 0 failures | 0 | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | 0 | RTL | Icarus | met |
-| flow_setup | at least 0 ns | | 0.046 ns | slow corner | routed host port | met |
-| flow_hold | at least 0 ns | | 0.125 ns | fast corner | routed host port | met |
-| flow_violations | 0 | | 0 | | routed host port | met |
-| precharge_after_word_line | at least 0 ps | | 551 ps | ff_hot, -40 C | macro, far column extracted | met |
+| flow_setup | at least 0 ns | | 0.779 ns | slow corner | routed host port with its self-test | met |
+| flow_hold | at least 0 ns | | 0.108 ns | fast corner | routed host port with its self-test | met |
+| flow_violations | 0 | | 0 | | routed host port with its self-test | met |
+| precharge_after_word_line | at least 0 ps | | 392 ps | ff_hot, -40 C | macro, far column extracted | met |
 | early_read | 112 bits | 112 bits | 112 bits | every corner | macro, far column extracted | met |
-| ready_in_cycle | at most 4.7 ns | | 4.61 ns | ss_cold, 105 C | macro, far column extracted | met |
-| word_line_end | at most 450 ps | | 261 ps | ss_cold, 105 C | macro, far column extracted | met |
+| ready_in_cycle | at most 4.7 ns | | 4.55 ns | ss_cold, -40 C | macro, far column extracted | met |
+| word_line_end | at most 450 ps | | 400 ps | ss_cold, 105 C | macro, far column extracted | met |
 | word_line_pulses | 0 cycles | 0 | 0 | every corner | macro, far column extracted | met |
 | write_holds_q | 0 bits | 0 | 0 | every corner | macro, far column extracted | met |
+| macro_model_checks | 0 failed cases | 0 | 0 | RTL | Icarus, macro model at each timing limit | met |
+| csb_runts | 0 CSB pulses under 0.5 ns | | 0 | slow and fast corners | routed port, gate level | met |
+| march_model_run | 0 failures | 0 | 0 | RTL | Icarus, self-test against the macro model | met |
+| march_coverage | 0 missed faults besides the expected | 0 | 0 | RTL | Icarus, 7,568 injected faults | met |
 
-The four planted faults are caught: the cell pull-downs at 0.25 um by the leakage row (11.4 nA), the cell's access and pull-down widths swapped by the read SNM row (60.7 mV), the dummy-cell tie left out of the layout by LVS, and the host port's CSB started on the rising edge by the logic testbench. The access grew by 7.9 to 8.3% at tt and 9.5% at ss_cold against the first cut, 1.2 to 1.4% of it from the access bench's faster simulator settings (design notes, Simulator settings). The access bench also prints the largest rise of WLF while SET rises: 2.4 mV at ff_hot and -40 C, 0.7 mV at ff_hot and 105 C and none in the other eight runs. The read energy is the one open row in signoff/pending, at 2.09 pJ against 2 pJ; three rounds of cuts, and the attempts that cost more than they saved, are in the design notes (Read energy).
+The five planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, the host port's CSB gate without its inverted clock input by the logic testbench, and a self-test that stops after two backgrounds by the march coverage row. The access at ss_cold is 8.5% over the first cut's. The read energy is the one open row in signoff/pending; four rounds of attempts, and those that cost more than they saved, are in the design notes (Read energy).
 
-That run took 186.7 CPU-minutes by `time` (30.7 minutes on 8 cores), within the 200 CPU-minutes that CI may spend, after the pattern, access and split benches were set to run faster (design notes, Bench run time). The CI run of 0ef6df7, with the start-up bench back at a 100 ps step and nothing else on the machine, gave the same figures in 185.9 CPU-minutes (11,091 s user and 65 s system, 27.0 minutes).
+That run took CPUMIN CPU-minutes by `time` (CPUDETAIL), against the 200 CPU-minutes that CI may spend (design notes, Bench run time).
 
-`signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit f97f255, with the locked limits beside it, it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml, with 20 of its 21 rows met, the read energy (2.086 pJ) the one failed, every planted fault caught and every figure the same as in the CI run of 54a77bf (183.3 CPU-minutes of user time for the macro's run on 7 cores). The release run of 6d3775f before it had also lost the pattern run at ss_cold, whose operating point failed at the bench's new reltol; 54a77bf mended that.
+`signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit f97f255, with the locked limits beside it, it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml with the read energy the one failed row; it has not been rerun on the present circuit.
 
 ## Host port
 
