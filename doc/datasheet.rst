@@ -62,7 +62,7 @@ The figures hold at every corner of the table below. The benches drive every inp
 Specification rows
 ------------------
 
-Every figure below comes from the CI run (``.ci/run``) of commit CIRUN in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
+Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit CIRUN in a clea
      - met
    * - Bitline split when the sense amplifier sets, worst of 25 samples
      - 80 mV at least
-     - SPLITW mV
+     - 353 mV
      - sf_cold
      - row bench, far column extracted
      - met
@@ -304,7 +304,7 @@ March C- cannot see a read that returns the right word and then flips the cell, 
 Model
 -----
 
-model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.365 ns against 1.351 ns for the whole macro with the far column extracted, an error of 1.1% (model bench in the CI run of CIRUN). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
+model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.365 ns against 1.351 ns for the whole macro with the far column extracted, an error of 1.1% (model bench in the CI run of e377c33). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
 
 Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.88 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 285 mV (sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 279 mV (sf_cold) and no draw is left without margin.
 

@@ -444,7 +444,7 @@ The model builds the access from its own equations, and each stage says whether 
 
 The front end and the output stage are gate chains. Each gate's delay is (A W_drain + B W_gate + R C_wire)/W_drive, with A, B and R for each edge fitted on three inverter chains that differ only in one stage's load (model/decks/gate_delay.sp), and the drive widths and loads are read from the macro's flattened netlist. The front end takes the slower of the two predecoder branches. SET to the decision is the common-mode fall of both sense nodes to half the supply on their net discharge current, plus tau ln((VDD/2)/split), where tau = C/gm at the latch's metastable point from a DC run (model/decks/latch.sp, gm 242.7 uS and C 18.6 fF at tt). No parameter comes from the macro's read. The front-end deck still runs, but only to print its own figure beside the model's.
 
-The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, extracted far column, schematic cells, 3.7 CPU-minutes) gave 1.365 ns from the model against 1.364 ns for the whole macro, an error of 0.08% against the limit of 10%, on the circuit before the detector's repeater (Detector output run). With the repeater the macro reads in 1.351 ns and the error is 1.05% (CI run of CIRUN); the model's access did not change, because none of its stages passes through the repeater. The stages agree less closely, and their errors largely cancel. The front end is 27 ps under the front-end block because the word line's wire resistance and the input slopes are left out, and word line to SET is 19 ps under the read column because the linear FS fall leaves out the word line's own rise. SET to Q is 76 ps over the block, because the common-mode fall and the regeneration are added although the pair already gains during the fall. Nothing was tuned to close these gaps. The first model, whose access was the sum of the front-end and read-column runs that split the macro's own read, gave 1.335 ns against 1.364 ns (2.1%) on the same circuit.
+The bench's run at tt (``signoff sim signoff/unaset.toml model --corner tt``, extracted far column, schematic cells, 3.7 CPU-minutes) gave 1.365 ns from the model against 1.364 ns for the whole macro, an error of 0.08% against the limit of 10%, on the circuit before the detector's repeater (Detector output run). With the repeater the macro reads in 1.351 ns and the error is 1.05% (CI run of e377c33); the model's access did not change, because none of its stages passes through the repeater. The stages agree less closely, and their errors largely cancel. The front end is 27 ps under the front-end block because the word line's wire resistance and the input slopes are left out, and word line to SET is 19 ps under the read column because the linear FS fall leaves out the word line's own rise. SET to Q is 76 ps over the block, because the common-mode fall and the regeneration are added although the pair already gains during the fall. Nothing was tuned to close these gaps. The first model, whose access was the sum of the front-end and read-column runs that split the macro's own read, gave 1.335 ns against 1.364 ns (2.1%) on the same circuit.
 
 ``make model-records`` runs the block decks over 1.0 and 1.4 V and -40 and 105 C at each corner, and at each corner's own point, and draws the split 1,000 times from the sampled cell current and offset. The table is from its run with the access from the model's equations and the detector's repeater in the block runs' cell list (commit f9e978c's records configuration, 59.3 CPU-minutes), and every point gave a fit. The figures are the model's.
 
@@ -518,6 +518,8 @@ The first flow run of the port with its self-test had one CSB low pulse of 0.35 
 
 Bench run time
 --------------
+
+The CI run of commit e377c33 (clean clone, empty HOME, 8 cores, three pattern runs by hand beside it for its first eight minutes) took 206.8 CPU-minutes by ``time`` (12,334 s user and 75 s system, 31.1 minutes of wall time), over the 200 CPU-minutes that CI may spend, so the budget stands in signoff/pending. Its two cell faults did not run, because their patches no longer applied to the shortened bit-cell texts. The spans of its run folders, in minutes with the longest run: pattern 75.5 (5 runs, 16.4), access 62.2 (10, 8.2), split 44.7 (125, 1.2), offset 10.1 (150, 0.1), start-up 9.3 (5, 2.0), energy 4.4, leakage 1.6, far column 1.3 (3 runs), snm under 0.1. Against the run of 0ef6df7 the pattern bench grew by its 80 ps step and the split bench by the 15 runs whose operating point needed source stepping (Simulator settings), and the flow with the self-test and its gate-level runs takes 157 CPU-seconds against 67.
 
 The CI run of commit 54a77bf (clean clone, empty HOME, 8 cores) took 186.7 CPU-minutes by ``time`` (11,138 s user and 64 s system, 30.7 minutes of wall time), within the 200 CPU-minutes that CI may spend. Up to five runs of ``make crossings`` shared the machine with it for part of that time, which lengthens the spans of its run folders; whether they added to its CPU time was not measured (the measurement below found nothing added by eight runs on eight cores). Those spans, in minutes with the longest run: pattern 69.6 (5 runs, 14.6), access 66.1 (10, 8.0), split 44.3 (125, 1.1), offset 12.9 (150, 0.1), start-up 5.0 (5, 1.2, at the 500 ps step then tried), energy 3.1, leakage 2.0, far column 1.5 (3 runs), snm under 0.1. Against the run of 1f0f6ab (220.4 CPU-minutes, alone on the machine) it saved 34 CPU-minutes, from the pattern bench at reltol=5e-3 and 100 ps, the access bench at trtol=3 and 50 ps, and the split bench's shorter threshold sweep (Simulator settings). The start-up bench has since gone back to 100 ps. The CI run of 0ef6df7, alone on the machine, gave the same figures in 185.9 CPU-minutes (11,091 s user and 65 s system, 27.0 minutes of wall time), so the margin is about 7%. Its spans, in CPU-minutes with the longest run:
 

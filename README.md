@@ -27,7 +27,7 @@ The far column (bit 15 with its 16 cells, precharge, sense amplifier, output lat
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the self-test, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit CIRUN in a clean clone with an empty HOME: one whole `signoff run` of each configuration, with the second cut of the read path, the detector's output repeated for its run to the control, and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split at least 430 mV at tt, ss_cold and ff_hot, extracted).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, the host port, the self-test, the model, the plots and what changed from the 1986 design. Every figure below comes from the CI run (`.ci/run`) of commit e377c33 in a clean clone with an empty HOME, and the planted faults from the run of 3f641c0, whose fault patches were rebased on the shortened bit-cell texts (the benches of the final commit are those of e377c33): one whole `signoff run` of each configuration, with the second cut of the read path, the detector's output repeated for its run to the control, and the redrawn core. In the macro benches the far column and replica column are simulated from their capacitance extraction and the other 15 columns keep estimated wire loads; signoff labels these rows "on the schematic", because most blocks are still schematics. The verdict for the macro is SIGNOFF OPEN, so it is not signed off: every row is met but the read energy. The drawn core passes `signoff run signoff/far_column.toml` (SIGNOFF PASS: zero DRC errors, LVS match, split at least 430 mV at tt, ss_cold and ff_hot, extracted).
 
 | Row | Limit | At tt | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | pattern | 512 bits at every corner | 512 bits | 512 bits | every corner | macro, far column extracted | met |
 | access | at most 5 ns | 1.33 ns at -40 C, 1.40 ns at 105 C | 2.26 ns | ss_cold, -40 C | macro, far column extracted | met |
 | access_stretch | under 3.5 ns, printed only | as access | 2.26 ns | ss_cold, -40 C | macro, far column extracted | met |
-| split | at least 80 mV, worst of 25 samples | | SPLITW mV | sf_cold | row, far column extracted | met at every corner (SPLITW to SPLITG mV over corners and samples) |
+| split | at least 80 mV, worst of 25 samples | | 353 mV | sf_cold | row, far column extracted | met at every corner (353 to 585 mV over corners and samples) |
 | offset | at most 12 mV sigma | | 10.05 mV (30 samples) | fs_hot | schematic | met at every corner (9.64 to 10.05 mV) |
 | read_snm | at least 120 mV | | 194 mV | fs_hot | schematic | met at every corner |
 | leakage | at most 10 nA per bit | not run | 4.43 nA | ff_hot | schematic | met |
@@ -60,7 +60,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 
 The five planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, the host port's CSB gate without its inverted clock input by the logic testbench, and a self-test that stops after two backgrounds by the march coverage row. The access at ss_cold is 8.5% over the first cut's. The read energy is the one open row in signoff/pending; four rounds of attempts, and those that cost more than they saved, are in the design notes (Read energy).
 
-That run took CPUMIN CPU-minutes by `time` (CPUDETAIL), against the 200 CPU-minutes that CI may spend (design notes, Bench run time).
+That run took 206.8 CPU-minutes by `time` (12,334 s user and 75 s system, 31.1 minutes on 8 cores), over the 200 CPU-minutes that CI may spend, so the CI budget stands in signoff/pending (design notes, Bench run time).
 
 `signoff run --release` allows no open row, so it fails on the read energy, and unaset is not released. On a clean clone of commit f97f255, with the locked limits beside it, it gave SIGNOFF PASS for signoff/far_column.toml and SIGNOFF FAIL for signoff/unaset.toml with the read energy the one failed row; it has not been rerun on the present circuit.
 
