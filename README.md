@@ -79,6 +79,6 @@ make        # netlists, layout and the pattern bench at tt
 make test   # netlists, layout, Python tests and signoff run on every configuration in signoff/
 ```
 
-`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 14 CPU-minutes (14.2 on a fresh clone of 887e5f1 with an empty HOME, run beside a CI run), nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest, Icarus Verilog with the kit's Verilog cell models under PDK_ROOT, and FLOW_HOME, and took 206.8 CPU-minutes (31.1 minutes on 8 cores) in the CI run of e377c33.
+`make` needs PDK_ROOT pointing at the kit, the tools above on PATH and Python 3 with numpy. It takes about 14 CPU-minutes (14.2 on a fresh clone of 3f641c0 with an empty HOME, run beside a CI run), nearly all of it the pattern run, and writes build/signoff/unaset.sim.pattern/. A good result prints `bits_correct=512` and the row function_tt met. `make test` also needs pytest, Icarus Verilog with the kit's Verilog cell models under PDK_ROOT, and FLOW_HOME, and took 206.8 CPU-minutes (31.1 minutes on 8 cores) in the CI run of e377c33.
 
 Outside CI, `make energy-breakdown` gives the read energy by block group, `make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make offset-far` bisects the far column's own amplifier offset on its extraction and on its schematic, `make model-records` runs the model over supply, temperature and mismatch at every corner, and `make plots` writes the datasheet's plots (it needs matplotlib).
