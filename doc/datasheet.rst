@@ -225,13 +225,13 @@ rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM mac
    * - Timing of the port at 12.5 ns
      - Value
    * - CSB falls
-     - on the falling clock edge of the request's cycle, 0.21 to 0.49 ns after clk (fast and slow corners, routed)
+     - on the falling clock edge of the request's cycle, 0.23 to 0.55 ns after clk (fast and slow corners, routed port with its self-test, flow bench of the CI run of e377c33)
    * - CSB rises
      - on the next rising edge
    * - Setup and hold that the macro sees
      - about 5 ns and 6 ns, against 0.3 and 0.6 ns
    * - Q to rdata
-     - 6.25 ns less the CSB launch, against the 5 ns access limit; 0.67 ns of slack at the slow corner
+     - 6.25 ns less the CSB launch, against the 5 ns access limit; 0.78 ns of slack at the slow corner (same run)
 
 Self-test
 ---------
@@ -263,7 +263,7 @@ rtl/unaset_host.sv puts a March C- self-test in front of the host port's request
      - output
      - The word that read should give, and the word it gave
 
-Coverage, from the macro model with one fault at a time injected by the testbench into its own copy (tb/march_tb.sv, ``python3 tb/run_logic.py``):
+Coverage, from the macro model with one fault at a time injected by the testbench into its own copy (tb/march_tb.sv, logic bench of the CI run of e377c33, RTL in Icarus):
 
 .. list-table::
    :header-rows: 1

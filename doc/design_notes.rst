@@ -98,6 +98,9 @@ Read energy
 
    The detector's run to the control then got its wire load and a repeater (Detector output run), which added 0.03 pJ. The circuit of record reads 2.115 pJ (energy bench at tt, extracted far column, ``signoff sim``).
 
+Planted cell faults after the schematic texts changed
+   The leakage and read SNM faults are patches of xschem/bitcell.sch whose context lines held the cell's old comment texts. Once the texts were shortened, neither patch applied, and the CI run of e377c33 reported both faults as errors. The patches were rebuilt on the new texts with the same device changes, and the CI runs of 3f641c0 and 89c7a88 caught all four faults of the macro.
+
 Detector output run
    The second cut sets the WLEND latch and READY's detector check from FSLOW, which runs from the far column to the control beside WLF, but the estimated wire loads had nothing for that run. With 8 fF on FSLOW the detector (a 2 um PMOS on the slowly falling FS, and a weak reset) drove it slowly. At ss_cold the access grew from 2.277 to 2.323 ns, and READY after a write came 4.78 ns after CSB at 105 C, over the 4.7 ns of ready_in_cycle (access bench, ``signoff sim``). A repeater beside the far column (xschem/detector_buffer.sch, a low-trip inverter of 0.4/0.6 um and a 2.0/1.0 um driver) now takes the run, so the detector sees one small gate again. That gave the access back (2.258 ns at ss_cold), but the repeater added 290 ps to FSLOW's slow fall at ss_cold and 105 C, so READY came at 4.93 ns, and SET to the word line's end grew from 267 to 400 ps. Precharge now starts earlier instead. The WLF pull-up, which restores WLF once the word line's far end has fallen, went from 0.3 to 0.6 um, and the inverter that senses WLF got a low trip (0.3/0.6 um). READY after a write then came at 4.55 ns at ss_cold, and precharge still starts 1.0 ns after the far end of the word line falls there (392 ps at ff_hot). The split and far-column benches load FSLOW with the same repeater and wire.
 
@@ -505,7 +508,7 @@ The Icarus testbench (tb/logic_tb.sv) runs the port against the SystemVerilog mo
 
 ``python3 flow/run_flow.py`` (the flow bench) takes the port through the stock OpenROAD flow on ihp-sg13g2 and times the routed, extracted layout at the slow and fast corners, each in its own OpenROAD session, with a 5% derate and propagated clocks. CSB is a generated clock on the csb output, A, D and WEB are constrained against its fall, and Q arrives 5 ns after it. OpenSTA infers no clock gating check on the CSB gate, so two data checks in flow/constraint.sdc require the request to change after the clock rises at the gate and before it falls. The script fails on any warning that its table does not list with a reason, requires the clk, csb and asynchronous path groups, a setup and a hold path of each kind (the CSB gate, SoC inputs, reset, Q, the macro's inputs and the SoC outputs), a propagated non-zero CSB latency, and a routed netlist that drives csb from the one gate through buffers only. It then runs the routed netlist at gate level with each corner's SDF (tb/gate_reset_tb.sv), resetting the port after one or three requests at every 0.25 ns of the period, and counts the CSB low pulses shorter than 0.5 ns. A gate-level run with inertial delays can swallow a runt narrower than a gate's delay, so the construction and the gate's timed checks are the proof and this run is a check beside them. It found 98 pulses of 0.33 ns on the first port's netlist.
 
-In ``signoff sim signoff/unaset.toml flow`` (79 CPU-seconds) the worst setup slack was 0.672 ns at the slow corner, on Q into rdata (0.046 ns with the first port, whose CSB launch through the toggle flip-flop and XNOR took about 1.09 ns against 0.49 ns now). The worst hold slack was 0.125 ns at the fast corner, on the reset synchroniser. There was no route or antenna violation and no CSB pulse under 0.5 ns at either corner, and the CSB gate's request held 0.50 ns (slow) and 0.21 ns (fast) after the clock rose at the gate. OpenSTA writes the flip-flop's reset-to-Q delay as zero, so the gate-level run sees a reset's skew only through buffers and wires, and Icarus skips the SDF's timing checks and its conditional mux delays. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
+In ``signoff sim signoff/unaset.toml flow`` on the port alone, before the self-test was added (79 CPU-seconds), the worst setup slack was 0.672 ns at the slow corner, on Q into rdata (0.046 ns with the first port, whose CSB launch through the toggle flip-flop and XNOR took about 1.09 ns against 0.49 ns now). The worst hold slack was 0.125 ns at the fast corner, on the reset synchroniser. There was no route or antenna violation and no CSB pulse under 0.5 ns at either corner, and the CSB gate's request held 0.50 ns (slow) and 0.21 ns (fast) after the clock rose at the gate. OpenSTA writes the flip-flop's reset-to-Q delay as zero, so the gate-level run sees a reset's skew only through buffers and wires, and Icarus skips the SDF's timing checks and its conditional mux delays. The platform's extraction rules hold a single RC corner, so both timing corners use nominal RC and not the minimum and maximum RC that a sign-off at the kit's corners would use.
 
 Self-test
 ---------
