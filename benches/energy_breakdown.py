@@ -582,14 +582,10 @@ def run_ngspice(folder):
     return seconds
 
 
-def per_read(waves, column, vdd):
-    # Same window and arithmetic as measure.energy
-    falls = measure.csb_falls(waves, vdd)
-    cycles = len(falls) - 2
-    if cycles < 4:
-        raise BreakdownError(f"the energy window holds {max(cycles, 0)} cycles, at least 4 are needed")
-    charge = measure.integral(waves["time"], waves[column], falls[0], falls[-2])
-    return -vdd * charge / cycles * 1e12
+def per_read(waves, column, vdd, run):
+    # Same cycles and arithmetic as measure.energy
+    charge = measure.integral(waves["time"], waves[column], run["start"], run["stop"])
+    return -vdd * charge / len(run["cycles"]) * 1e12
 
 
 def breakdown(waves_path, macro, prefix, vdd, stop):
@@ -597,11 +593,12 @@ def breakdown(waves_path, macro, prefix, vdd, stop):
     waves = measure.read_waves(waves_path, measure.COLUMNS["energy"] + list(columns.values()))
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise BreakdownError(f"the record ends at {waves['time'][-1] * 1e9:g} ns, before the .tran stop")
-    groups = {group: per_read(waves, column, vdd) for group, column in columns.items()}
-    figures = dict(measure.energy(waves, vdd, None))
-    falls = measure.csb_falls(waves, vdd)
-    period = (falls[-2] - falls[0]) / int(figures["cycles"])
-    return groups, float(figures["read_pj"]), int(figures["cycles"]), period
+    # The groups of the run that gives the bench's figure, the one with the larger energy per read
+    _, runs = measure.energy_runs(waves, vdd)
+    run = max(runs, key=lambda run: run["joules"])
+    groups = {group: per_read(waves, column, vdd, run) for group, column in columns.items()}
+    period = (run["stop"] - run["start"]) / len(run["cycles"])
+    return groups, run["joules"] * 1e12, len(run["cycles"]), period
 
 
 def table(macro, groups, total, cycles, period, seconds):

@@ -19,7 +19,8 @@ MACRO_PINS = (["time", "v(csb)", "v(web)"]
               + [f"v(q{bit})" for bit in range(BITS)])
 COLUMNS = {
     "pattern": MACRO_PINS,
-    "access": MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)] + ["v(xdut.set)", "v(xdut.wlf)"],
+    "access": (MACRO_PINS + [f"v(xdut.wl{word})" for word in range(WORDS)]
+               + ["v(xdut.set)", "v(xdut.wlf)", "v(xdut.cyc)"]),
     "split": ["time", "v(bl)", "v(blb)", "v(set)", "v(fs)"],
     "energy": ["time", "i(vdd_macro)", "v(csb)"] + [f"v(q{bit})" for bit in range(BITS)],
     "leakage": ["time", "i(vcell)", "i(vpre)"],
@@ -219,6 +220,7 @@ def access(waves, vdd, options):
             ("access_reads", str(counted)),
             ("bits_correct", str(sum(correct))),
             ("pulse_errors", str(pulse_errors(waves, vdd, cycles))),
+            ("cycle_errors", str(cycle_errors(waves, vdd, cycles))),
             ("write_q_flips", str(write_q_flips(waves, vdd, cycles))),
             ("wlf_bump_mv", f"{wlf_bump(waves, vdd, cycles) * 1e3:.2f}")]
 
@@ -279,6 +281,18 @@ def pulse_errors(waves, vdd, cycles):
     return errors
 
 
+def cycle_errors(waves, vdd, cycles):
+    """CSB falls not followed by exactly one CYC rise before the next fall, plus one if CYC rises before
+    the first fall. A fall that comes before READY counts the rise at READY, which precedes the next fall."""
+    time = waves["time"]
+    rises = crossings(time, waves["v(xdut.cyc)"], vdd / 2, +1)
+    errors = int(np.any(rises < cycles[0]["fall"]))
+    for index, cycle in enumerate(cycles):
+        stop = cycles[index + 1]["fall"] if index + 1 < len(cycles) else time[-1] + 1.0
+        errors += int(np.sum((rises >= cycle["fall"]) & (rises < stop))) != 1
+    return errors
+
+
 def split(waves, vdd, options):
     time = waves["time"]
     polarity = options.polarity
@@ -334,29 +348,67 @@ def split(waves, vdd, options):
     return figures
 
 
-def energy(waves, vdd, options):
+def energy_runs(waves, vdd):
+    """Runs of cycles with the same CSB low time, each cycle from one CSB fall to the next. A run leaves
+    out its last cycle, which leads into the next run or ends the record. Returns the falls and, for
+    each run, its CSB low time, the indices of its cycles and the energy per read over them."""
     time = waves["time"]
     falls = csb_falls(waves, vdd)
-    cycles = len(falls) - 2
-    if cycles < 4:
-        raise MeasureError(f"the energy window holds {max(cycles, 0)} cycles, at least 4 are needed")
-    charge = integral(time, waves["i(vdd_macro)"], falls[0], falls[-2])
-    joules = -vdd * charge / cycles
+    rises = crossings(time, waves["v(csb)"], vdd / 2, +1)
 
-    # Bits that each read of the window flips, Q taken just before its CSB fall and before the next
+    def low_time(fall):
+        later = rises[rises > fall]
+        if len(later) == 0:
+            raise MeasureError(f"CSB does not rise after its fall at {fall * 1e9:.4f} ns")
+        return later[0] - fall
+
+    runs = []
+    for index in range(len(falls) - 1):
+        low = low_time(falls[index])
+        if runs and abs(low - runs[-1]["low"]) < 0.1e-9:
+            runs[-1]["cycles"].append(index)
+        else:
+            runs.append({"low": low, "cycles": [index]})
+    for run in runs:
+        run["cycles"] = run["cycles"][:-1]
+        if len(run["cycles"]) < 4:
+            raise MeasureError(f"the run with CSB low {run['low'] * 1e9:.3f} ns holds {len(run['cycles'])} "
+                               "cycles, at least 4 are needed")
+        run["start"], run["stop"] = falls[run["cycles"][0]], falls[run["cycles"][-1] + 1]
+        charge = integral(time, waves["i(vdd_macro)"], run["start"], run["stop"])
+        run["joules"] = -vdd * charge / len(run["cycles"])
+    if not runs:
+        raise MeasureError("the energy window holds no cycle")
+    return falls, runs
+
+
+def energy(waves, vdd, options):
+    """Energy per read over each run of cycles with the same CSB low time; read_pj is the larger."""
+    time = waves["time"]
+    falls, runs = energy_runs(waves, vdd)
+    figures = []
+    counted = []
+    for number, run in enumerate(runs):
+        figures.append((f"run{number}_pj", f"{run['joules'] * 1e12:.6g}"))
+        figures.append((f"run{number}_low_ns", f"{run['low'] * 1e9:.4g}"))
+        counted += run["cycles"]
+
+    # Bits that each read flips, Q taken just before its CSB fall and before the next
     flipped = []
     per_read = []
-    for index in range(cycles):
+    for index in counted:
         start, stop = falls[index], falls[index + 1]
         old = [before(time, waves[f"v(q{bit})"], start) > vdd / 2 for bit in range(BITS)]
         new = [before(time, waves[f"v(q{bit})"], stop) > vdd / 2 for bit in range(BITS)]
         flipped.append(sum(first != last for first, last in zip(old, new)))
         per_read.append(-vdd * integral(time, waves["i(vdd_macro)"], start, stop) * 1e12)
-    figures = [("read_pj", f"{joules * 1e12:.6g}"), ("cycles", str(cycles)),
-               ("bits_flipped_min", str(min(flipped)))]
-    figures += [(f"read{index}_pj", f"{value:.4g}") for index, value in enumerate(per_read)]
-    figures += [(f"read{index}_flipped", str(count)) for index, count in enumerate(flipped)]
-    return figures
+    worst = max(run["joules"] for run in runs)
+    result = [("read_pj", f"{worst * 1e12:.6g}"), ("cycles", str(len(counted))),
+              ("bits_flipped_min", str(min(flipped)))]
+    result += figures
+    result += [(f"read{index}_pj", f"{value:.4g}") for index, value in enumerate(per_read)]
+    result += [(f"read{index}_flipped", str(count)) for index, count in enumerate(flipped)]
+    return result
 
 
 def leakage(waves, vdd, options):

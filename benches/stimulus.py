@@ -2,8 +2,10 @@
 from pathlib import Path
 
 EDGE = 0.1      # ns, input edges
+SETUP = 0.3     # ns, inputs settle this long before CSB falls
 HOLD = 0.6      # ns, inputs change this long after CSB falls
 LOW = 0.5       # ns, CSB low time at least
+HIGH = 0.5      # ns, CSB high time at least
 OUT = Path(__file__).resolve().parent / "generated"
 
 
@@ -25,14 +27,27 @@ def pwl(name, node, points):
     return f"V{name} {node} 0 PWL({text})"
 
 
-def sequence(cycles, start=2.0, period=5.0, early=()):
+def sequence(cycles, start=2.0, period=5.0, early=(), low=LOW, launch=HOLD, wander=()):
     """cycles: list of ('w', address, data) or ('r', address).
 
-    Returns the CSB falling times and the PWL lines of CSB, WEB, A and D. A cycle listed in
-    early falls 1.1 ns after the one before it, ahead of READY, and its inputs are held
-    until 0.3 ns before the next fall. It starts only at READY, so the next fall comes two
-    periods after the cycle before it, when the early cycle is over at every corner.
+    Returns the CSB falling times, the record's end and the PWL lines of CSB, WEB, A and D.
+    CSB stays low for low ns (a number, or a dict of cycle index to ns with LOW for the rest),
+    and each cycle's inputs are launched launch ns after the fall of the cycle before it. The
+    next fall comes one period later, or the shortest CSB high time after CSB rises if that is
+    later.
+
+    A cycle listed in early falls 1.1 ns after the one before it, ahead of READY, and its inputs
+    are held until 0.3 ns before the next fall. It starts only at READY, so the next fall comes
+    two periods after the cycle before it, when the early cycle is over at every corner.
+
+    In a read listed in wander the inputs show a write of the complement of the word just read
+    into its own address, from the hold time after its fall until the setup time before the
+    next fall, which no cycle may take.
     """
+    if isinstance(low, dict):
+        lows = [low.get(index, LOW) for index in range(len(cycles))]
+    else:
+        lows = [low] * len(cycles)
     falls = []
     time = start
     for index in range(len(cycles)):
@@ -41,36 +56,45 @@ def sequence(cycles, start=2.0, period=5.0, early=()):
         elif index - 1 in early:
             time = falls[-2] + 2 * period
         elif index:
-            time = falls[-1] + period
+            time = max(falls[-1] + period, falls[-1] + lows[index - 1] + HIGH)
         falls.append(time)
-    end = falls[-1] + period + 0.5
+    end = falls[-1] + max(period, lows[-1] + HIGH) + 0.5
 
     csb = [(0.0, 1)]
-    for fall in falls:
-        csb += [(fall, 0), (fall + LOW, 1)]
+    for fall, width in zip(falls, lows):
+        csb += [(fall, 0), (fall + width, 1)]
 
     def settle(index):
         """Time at which the inputs of cycle index are set up."""
         if index == 0:
             return 0.0
-        if index - 1 in early:
-            return falls[index] - 0.3
-        return falls[index - 1] + HOLD
+        if index - 1 in early or index - 1 in wander:
+            return falls[index] - SETUP
+        return falls[index - 1] + launch
 
-    lines = []
-    web = [(settle(i), 0 if c[0] == "w" else 1) for i, c in enumerate(cycles)]
-    lines.append(pwl("web", "web_src", web))
-    for bit in range(4):
-        points = [(settle(i), (c[1] >> bit) & 1) for i, c in enumerate(cycles)]
-        lines.append(pwl(f"a{bit}", f"a{bit}_src", points))
-    last = 0
     data = []
+    last = 0
     for c in cycles:
         last = c[2] if c[0] == "w" else last
         data.append(last)
+
+    # (time, write, address, data) for every change of the inputs
+    steps = []
+    memory = {}
+    for index, c in enumerate(cycles):
+        steps.append((settle(index), c[0] == "w", c[1], data[index]))
+        if c[0] == "w":
+            memory[c[1]] = c[2]
+        if index in wander:
+            if c[0] != "r" or c[1] not in memory:
+                raise ValueError(f"cycle {index} is no read of a written word")
+            steps.append((falls[index] + HOLD, True, c[1], memory[c[1]] ^ 0xFFFF))
+
+    lines = [pwl("web", "web_src", [(t, 0 if w else 1) for t, w, _, _ in steps])]
+    for bit in range(4):
+        lines.append(pwl(f"a{bit}", f"a{bit}_src", [(t, (a >> bit) & 1) for t, _, a, _ in steps]))
     for bit in range(16):
-        points = [(settle(i), (data[i] >> bit) & 1) for i in range(len(cycles))]
-        lines.append(pwl(f"d{bit}", f"d{bit}_src", points))
+        lines.append(pwl(f"d{bit}", f"d{bit}_src", [(t, (d >> bit) & 1) for t, _, _, d in steps]))
     lines.append(pwl("csb", "csb_src", csb))
     return falls, end, lines
 
@@ -175,16 +199,21 @@ def main():
     pattern += [("r", word) for word in range(16)]
     pattern += [("w", word, checkerboard(word) ^ 0xFFFF) for word in range(16)]
     pattern += [("r", word) for word in range(16)]
-    # 80 ps: at 100 ps the run at ff_hot stopped on 'timestep too small' at a CSB rise (design notes,
-    # Simulator settings)
-    write("pattern", pattern, largest_step=80)
+    # CSB low for half the cycle and the next inputs launched just after CSB rises, as the host
+    # port drives it. 80 ps: at 100 ps the run at ff_hot stopped on 'timestep too small' at a CSB
+    # rise (design notes, Simulator settings)
+    write("pattern", pattern, low=2.5, launch=2.7, largest_step=80)
 
     # The early read of word 0 follows a write of the opposite data to word 5, and Q holds that data
     # from the read before, so a lost or wrong early read shows on every bit
     access = [("w", 15, 0x5555), ("w", 0, 0xAAAA), ("r", 0), ("r", 15), ("r", 0), ("r", 15),
               ("w", 5, 0x5555), ("r", 0), ("r", 5), ("w", 15, 0xAAAA), ("r", 15)]
+    # Three reads hold CSB low past the end of their cycle while the inputs show a write into the
+    # word just read, and the next read of that word finds it unchanged: 2.5 ns, 4.5 ns with the
+    # shortest CSB high before the next fall, and the host port's half clock at 80 MHz.
     # 50 ps with the deck's trtol=3 keeps the access within 1.4% of reltol=1e-4 at 20 ps (design notes)
-    write("access", access, early={7}, largest_step=50)
+    held = {2: 2.5, 3: 4.5, 4: 6.25}
+    write("access", access, early={7}, low=held, wander=set(held), largest_step=50)
 
     # 100 ps: at 500 ps the runs at two crossings of the corner ranges stopped on 'timestep too small'
     # (design notes, Simulator settings)
@@ -196,10 +225,11 @@ def main():
     model_access()
 
     # The read of word 12 ahead of the window leaves Q at the complement of word 3, so every read in
-    # the window flips all 16 outputs
+    # the window flips all 16 outputs. Seven reads with the shortest CSB low come first, then seven
+    # with CSB low for half the cycle.
     energy = [("w", 3, 0x1234), ("w", 12, 0x1234 ^ 0xFFFF), ("r", 12)]
-    energy += [("r", 3 if k % 2 == 0 else 12) for k in range(7)]
-    write("energy", energy, period=10.0, record_from=31.0)
+    energy += [("r", 3 if k % 2 == 0 else 12) for k in range(14)]
+    write("energy", energy, period=10.0, low={index: 5.0 for index in range(10, 17)}, record_from=31.0)
 
 
 if __name__ == "__main__":

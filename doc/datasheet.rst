@@ -14,7 +14,7 @@ Ports
      - Description
    * - CSB
      - input
-     - Chip select, active low. Each falling edge starts one cycle.
+     - Chip select, active low. Each falling edge starts one cycle, however long CSB then stays low.
    * - WEB
      - input
      - Write enable, active low, sampled when CSB falls.
@@ -38,6 +38,8 @@ In standby the bitlines and the replica line FS are precharged, every word line 
 
 The detector's output, repeated beside the far column for its run to the control, also ends the word line through WLEN, the third input of the low predecoder, so a cycle has exactly one word-line pulse. Precharge of the bitlines and FS starts only once the word line is low at its far end. READY rises when FS is restored, the detector output is low again, SET is low and the precharge has run long enough to restore a bitline that a write pulled low. A CSB fall that comes before READY is held and starts its cycle at READY, so the hold time then counts from READY.
 
+A CSB fall arms nothing further until CSB has been high again. The fall sets a request latch and clears an arm latch, and the start of the cycle clears the request only once the arm latch holds itself low or CSB is high again. So a CSB that stays low past the end of its cycle, as the host port holds it for half a clock, starts no second cycle, and the inputs may change freely once the hold time has passed.
+
 Timing
 ------
 
@@ -53,7 +55,7 @@ The figures hold at every corner of the table below. The benches drive every inp
    * - Hold after CSB falls, or after READY where CSB fell before READY
      - 0.6 ns
    * - CSB low and CSB high pulse widths
-     - 0.5 ns each
+     - 0.5 ns each at least, with no longest low
    * - Cycle, CSB fall to the next CSB fall
      - 5 ns
    * - Access, CSB fall to the last Q within 10% of its new rail

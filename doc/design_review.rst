@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47. R40 (the documents brought up from one run) and R41 (a 0.5 ns CSB high pulse on the transistors) are still open, and the self-test has run on the transistor macro for its first 20 cycles only. Findings that are not fully mended say so, and stay in signoff/pending.
+The plan was reviewed twice before circuit work, by reading and arithmetic only. The table keeps each failing case, the fix taken into the circuit and the run that covers it. R1 to R7 come from the first review and R8 to R12 from the second. The first cut was then reviewed from its netlists, waveforms and one whole run, which gave R13 to R27. The built specification was reviewed once more, which gave R28 to R47. R48 was found later, in a run with CSB held low as the host port holds it. R40 (the documents brought up from one run) is still open, and the self-test has run on the transistor macro for its first 20 cycles only. R41 (a 0.5 ns CSB high pulse on the transistors) is exercised by the access bench since R48: its read with CSB low 4.5 ns is followed by 0.5 ns of CSB high and the next fall, at every corner and at -40 and 105 C. Findings that are not fully mended say so, and stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +236,8 @@ The plan was reviewed twice before circuit work, by reading and arithmetic only.
      - A synchronous reset would not make the XNOR CSB safe.
      - As R31. The gate's request input is timed against both clock edges at the gate by two data checks in flow/constraint.sdc.
      - flow rows and csb_runts row.
+   * - R48
+     - high
+     - A CSB held low past its cycle started a second cycle, which sampled the inputs again and overwrote the word just read.
+     - REQ clears only once N1 holds ARM low or CSB is high.
+     - one_cycle_per_fall, early_read and pattern rows.

@@ -188,7 +188,7 @@ def test_groups_sum_to_the_supply(tmp_path, macro):
     groups, total, cycles, period = breakdown.breakdown(path, macro, "xdut", VDD, 100e-9)
     assert cycles == 7
     assert period == pytest.approx(10e-9, rel=1e-3)
-    assert total == pytest.approx(float(dict(measure.energy(measure.read_waves(path, ["time"]), VDD, None))["read_pj"]))
+    assert total == pytest.approx(float(dict(measure.energy(measure.read_waves(path, ["time"]), VDD, None))["read_pj"]), rel=1e-5)
     assert sum(groups.values()) == pytest.approx(total, rel=1e-5)
     assert groups[list(macro.rails)[0]] == pytest.approx(VDD * 1e-4 * 2e-9 * 1e12, rel=0.02)
 

@@ -41,3 +41,36 @@ def test_pattern_starts_from_the_inverse():
     word0_bit1 = "v(xdut.xcol1.xcell0.q)=0"
     assert stimulus.checkerboard(0) & 1 == 0 and word0_bit0 in text
     assert stimulus.checkerboard(0) >> 1 & 1 == 1 and word0_bit1 in text
+
+
+def levels(line):
+    """(time_ns, high) pairs of a PWL line from stimulus.pwl."""
+    fields = line[line.index("PWL(") + 4:-1].split()
+    return [(float(time[:-1]), level == "{vdd}") for time, level in zip(fields[::2], fields[1::2])]
+
+
+def level_at(line, moment):
+    points = levels(line)
+    return [high for time, high in points if time <= moment][-1]
+
+
+def test_held_read_shows_a_write_of_the_complement():
+    # A read of word 3 at 12 ns held low 6.25 ns: CSB rises at 18.25 ns, the next fall waits the
+    # 0.5 ns high time, and from 0.6 ns after the fall until 0.3 ns before the next one the inputs
+    # show a write of the complement of word 3, not of the last word written, into word 3
+    cycles = [("w", 3, 0x0F0F), ("w", 5, 0x1234), ("r", 3), ("r", 3)]
+    falls, end, lines = stimulus.sequence(cycles, low={2: 6.25}, wander={2})
+    assert falls == [2.0, 7.0, 12.0, 18.75]
+    assert end == pytest.approx(18.75 + 5.5)
+    source = {line.split()[0]: line for line in lines}
+    assert level_at(source["Vcsb"], 18.2) is False and level_at(source["Vcsb"], 18.5) is True
+    for moment, write in ((12.65, False), (12.75, True), (18.4, True), (18.6, False)):
+        assert level_at(source["Vweb"], moment) is (not write)
+    word = sum(level_at(source[f"Vd{bit}"], 15.0) << bit for bit in range(16))
+    assert word == 0x0F0F ^ 0xFFFF
+    assert sum(level_at(source[f"Va{bit}"], 15.0) << bit for bit in range(4)) == 3
+
+
+def test_held_write_is_refused():
+    with pytest.raises(ValueError):
+        stimulus.sequence([("w", 3, 0x0F0F), ("r", 3)], wander={0})

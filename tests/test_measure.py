@@ -104,6 +104,13 @@ def macro_record(cycles, tail=1.5 * NS):
         wlf_points += [(fall + 0.3 * NS, VDD), (fall + 0.35 * NS, 0.0), (fall + 0.8 * NS, 0.0), (fall + 0.85 * NS, VDD)]
     columns["v(xdut.set)"] = pwl(time, set_points + [(end, 0.0)])
     columns["v(xdut.wlf)"] = pwl(time, wlf_points + [(end, VDD)])
+
+    # CYC high from 0.2 to 1.5 ns after CSB falls
+    cyc_points = [(0.0, 0.0)]
+    for index in range(len(cycles)):
+        fall = index * PERIOD + 1.05 * NS
+        cyc_points += [(fall + 0.2 * NS, 0.0), (fall + 0.25 * NS, VDD), (fall + 1.5 * NS, VDD), (fall + 1.55 * NS, 0.0)]
+    columns["v(xdut.cyc)"] = pwl(time, cyc_points + [(end, 0.0)])
     return columns
 
 
@@ -237,6 +244,36 @@ def test_access_counts_word_line_pulses(tmp_path, capsys):
     columns["v(xdut.wl7)"][missing] = 0.0
     path = write_waves(tmp_path / "waves.txt", columns)
     assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 2
+
+
+def test_access_counts_cycles_per_csb_fall(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    path = write_waves(tmp_path / "clean.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["cycle_errors"] == 0
+
+    # A second CYC pulse in cycle 2, as a CSB held low would start, and none in cycle 5
+    time = columns["time"]
+    second = (time >= 2 * PERIOD + 3.0 * NS) & (time <= 2 * PERIOD + 3.5 * NS)
+    columns["v(xdut.cyc)"][second] = VDD
+    missing = (time >= 5 * PERIOD) & (time < 6 * PERIOD)
+    columns["v(xdut.cyc)"][missing] = 0.0
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["cycle_errors"] == 2
+
+
+def test_access_counts_a_cycle_before_the_first_fall(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    time = columns["time"]
+    columns["v(xdut.cyc)"][(time >= 0.3 * NS) & (time <= 0.6 * NS)] = VDD
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["cycle_errors"] == 1
+
+
+def test_access_fails_without_cyc(tmp_path, capsys):
+    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
+    del columns["v(xdut.cyc)"]
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert failed(capsys, "access", "--file", path, "--vdd", VDD)
 
 
 def test_access_wlf_bump_at_the_set_edge(tmp_path, capsys):
@@ -384,13 +421,16 @@ def test_split_fails_when_fast_set_gate_never_falls(tmp_path, capsys):
 
 
 # Energy
-def energy_record(falls, current, words=None):
-    """Q takes words[k] 2 ns after fall k (default: 0x1234 and its complement in turn)."""
+def energy_record(falls, current, words=None, lows=None):
+    """Q takes words[k] 2 ns after fall k (default: 0x1234 and its complement in turn), and CSB is low
+    for lows[k] ns (default 5 ns)."""
     time = np.arange(int(round((falls * 10 + 2) * NS / STEP)) + 1) * STEP
     csb = [(0.0, VDD)]
+    lows = lows or [5.0] * falls
     for index in range(falls):
         start = index * 10 * NS + 1.0 * NS
-        csb += [(start, VDD), (start + 0.1 * NS, 0.0), (start + 5 * NS, 0.0), (start + 5.1 * NS, VDD)]
+        low = lows[index] * NS
+        csb += [(start, VDD), (start + 0.1 * NS, 0.0), (start + low, 0.0), (start + low + 0.1 * NS, VDD)]
     columns = {"time": time, "i(vdd_macro)": current(time), "v(csb)": pwl(time, csb + [(time[-1], VDD)])}
     if words is None:
         words = [0x1234 ^ (0xFFFF if index % 2 else 0) for index in range(falls)]
@@ -459,6 +499,37 @@ def test_energy_of_each_read(tmp_path, capsys):
     assert code == 0
     assert [figures[f"read{index}_pj"] for index in range(5)] == pytest.approx([VDD * c for c in charges[:5]], rel=1e-3)
     assert figures["bits_flipped_min"] == 16
+
+
+@pytest.mark.parametrize("order", [(0.5, 5.0), (5.0, 0.5)])
+def test_energy_takes_the_larger_run(tmp_path, capsys, order):
+    # Seven reads at each CSB low time; a read with the longer low draws 2 pC and one with the shorter
+    # 1 pC, so the figure follows the longer run whichever comes first
+    lows = [order[0]] * 7 + [order[1]] * 7
+
+    def current(time):
+        points = [(0.0, 0.0)]
+        for index, low in enumerate(lows):
+            start = index * 10 * NS + 2.0 * NS
+            peak = -2e-3 * (2 if low == 5.0 else 1)
+            points += [(start, 0.0), (start + 0.1 * NS, peak), (start + 0.5 * NS, peak), (start + 0.6 * NS, 0.0)]
+        return pwl(time, points + [(time[-1], 0.0)])
+
+    path = write_waves(tmp_path / "waves.txt", energy_record(14, current, lows=lows))
+    code, figures = run(capsys, "energy", "--file", path, "--vdd", VDD)
+    assert code == 0
+    assert figures["cycles"] == 11
+    assert figures["read_pj"] == pytest.approx(VDD * 2.0, rel=1e-6)
+    for number, low in enumerate(order):
+        assert figures[f"run{number}_low_ns"] == pytest.approx(low, abs=1e-3)
+        assert figures[f"run{number}_pj"] == pytest.approx(VDD * (2.0 if low == 5.0 else 1.0), rel=1e-6)
+
+
+def test_energy_fails_on_a_short_run(tmp_path, capsys):
+    lows = [0.5] * 4 + [5.0] * 7
+    path = write_waves(tmp_path / "waves.txt",
+                       energy_record(11, lambda time: np.full_like(time, -0.1e-3), lows=lows))
+    assert failed(capsys, "energy", "--file", path, "--vdd", VDD)
 
 
 def test_energy_fails_without_q(tmp_path, capsys):
