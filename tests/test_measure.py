@@ -231,34 +231,23 @@ def test_access_waits_for_the_last_entry_into_the_band(tmp_path, capsys):
     assert figures["access_ns"] == pytest.approx(1.7 + 0.005, abs=1e-4)
 
 
-def test_access_counts_word_line_pulses(tmp_path, capsys):
-    columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
-    path = write_waves(tmp_path / "waves.txt", columns)
-    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 0
-
+@pytest.mark.parametrize("figure, extra, missing", [
     # A second pulse on another word in cycle 4, and a missing pulse in cycle 5
-    time = columns["time"]
-    extra = (time >= 4 * PERIOD + 2.5 * NS) & (time <= 4 * PERIOD + 2.8 * NS)
-    columns["v(xdut.wl9)"][extra] = VDD
-    missing = (time >= 5 * PERIOD) & (time < 6 * PERIOD)
-    columns["v(xdut.wl7)"][missing] = 0.0
-    path = write_waves(tmp_path / "waves.txt", columns)
-    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["pulse_errors"] == 2
-
-
-def test_access_counts_cycles_per_csb_fall(tmp_path, capsys):
+    ("pulse_errors", ("v(xdut.wl9)", 4), "v(xdut.wl7)"),
+    # A second CYC pulse in cycle 2, as a CSB held low would start, and none in cycle 5
+    ("cycle_errors", ("v(xdut.cyc)", 2), "v(xdut.cyc)"),
+])
+def test_access_counts_pulses_per_cycle(tmp_path, capsys, figure, extra, missing):
     columns = macro_record(access_cycles(0.5 * NS, 0.5 * NS))
     path = write_waves(tmp_path / "clean.txt", columns)
-    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["cycle_errors"] == 0
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1][figure] == 0
 
-    # A second CYC pulse in cycle 2, as a CSB held low would start, and none in cycle 5
     time = columns["time"]
-    second = (time >= 2 * PERIOD + 3.0 * NS) & (time <= 2 * PERIOD + 3.5 * NS)
-    columns["v(xdut.cyc)"][second] = VDD
-    missing = (time >= 5 * PERIOD) & (time < 6 * PERIOD)
-    columns["v(xdut.cyc)"][missing] = 0.0
+    signal, cycle = extra
+    columns[signal][(time >= cycle * PERIOD + 3.0 * NS) & (time <= cycle * PERIOD + 3.3 * NS)] = VDD
+    columns[missing][(time >= 5 * PERIOD) & (time < 6 * PERIOD)] = 0.0
     path = write_waves(tmp_path / "waves.txt", columns)
-    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1]["cycle_errors"] == 2
+    assert run(capsys, "access", "--file", path, "--vdd", VDD)[1][figure] == 2
 
 
 def test_access_counts_a_cycle_before_the_first_fall(tmp_path, capsys):
