@@ -64,7 +64,7 @@ The figures hold at every corner of the table below. The benches drive every inp
 Specification rows
 ------------------
 
-Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
+Every figure below comes from the CI run (``.ci/run``) of commit 6de4b5f in a clean clone, one whole ``signoff run`` of each configuration, and is the worst over the corners (tt, ss_cold, ff_hot, sf_cold and fs_hot, each at -40 and 105 C for the access rows) and mismatch samples that the row asks for. In the macro benches the far column and the replica column are simulated from the capacitance extraction of their layout and the other 15 columns keep estimated wire loads (signoff reports these rows as "on the schematic"). The README's results table gives the same run with the typical figures.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a cl
      - ss_cold, -40 C
      - macro, far column extracted
      - met
-   * - Checkerboard and its inverse written and read back
+   * - Checkerboard and its inverse written and read back, CSB low for half of each 5 ns cycle
      - 512 bits
      - 512 bits
      - every corner
@@ -111,9 +111,9 @@ Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a cl
      - ff_hot
      - schematic
      - met
-   * - Read energy at 100 MHz, 1.2 V, 27 C, every read flipping 16 bits
+   * - Read energy at 100 MHz, 1.2 V, 27 C, every read flipping 16 bits, the larger of CSB low 0.5 ns (2.16 pJ) and 5 ns (2.17 pJ)
      - 2 pJ at most
-     - 2.12 pJ
+     - 2.17 pJ
      - tt
      - macro, far column extracted
      - missed
@@ -125,7 +125,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a cl
      - met
    * - Model access against the extracted transistors
      - 10% at most
-     - 1.1%
+     - 1.0%
      - tt
      - model against the macro, far column extracted
      - met
@@ -160,9 +160,9 @@ Every figure below comes from the CI run (``.ci/run``) of commit e377c33 in a cl
      - routed layout of the port
      - met
 
-Our own rows in the same run: precharge starts at least 392 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.55 ns after a write (ss_cold, -40 C, against 4.7 ns), SET to the far end of the word line falling takes at most 400 ps (ss_cold, 105 C, against 450 ps), every cycle has exactly one word-line pulse, no Q bit moves in a write, and the read whose CSB falls before READY is right at every corner. The macro model passes its 30 timing cases, the routed port shows no CSB pulse under 0.5 ns at gate level, and the self-test passes on the model and misses no injected fault besides the expected ones. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
+Our own rows in the same run: precharge starts at least 394 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.55 ns after a write (ss_cold, -40 C, against 4.7 ns), SET to the far end of the word line falling takes at most 400 ps (ss_cold, 105 C, against 450 ps), every CSB fall starts exactly one cycle and every cycle has exactly one word-line pulse with CSB held low 0.5, 2.5, 4.5 and 6.25 ns, no Q bit moves in a write, and every read of the access bench is right at every corner, the read whose CSB falls before READY and the reads after CSB was held low among them. The macro model passes its 30 timing cases, the routed port shows no CSB pulse under 0.5 ns at gate level, and the self-test passes on the model and misses no injected fault besides the expected ones. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
 
-The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
+The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it, and the arm latch of the one-cycle start adds about 0.04 pJ (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
 
 Plots
 -----
@@ -227,7 +227,7 @@ rtl/unaset_port.sv gives the SoC a clocked interface like the PDK's own SRAM mac
    * - Timing of the port at 12.5 ns
      - Value
    * - CSB falls
-     - on the falling clock edge of the request's cycle, 0.23 to 0.55 ns after clk (fast and slow corners, routed port with its self-test, flow bench of the CI run of e377c33)
+     - on the falling clock edge of the request's cycle, 0.22 to 0.52 ns after clk (fast and slow corners, routed port with its self-test, CSB latency in the timing reports of the flow bench of the CI run of 6de4b5f)
    * - CSB rises
      - on the next rising edge
    * - Setup and hold that the macro sees
@@ -265,7 +265,7 @@ rtl/unaset_host.sv puts a March C- self-test in front of the host port's request
      - output
      - The word that read should give, and the word it gave
 
-Coverage, from the macro model with one fault at a time injected by the testbench into its own copy (tb/march_tb.sv, logic bench of the CI run of e377c33, RTL in Icarus):
+Coverage, from the macro model with one fault at a time injected by the testbench into its own copy (tb/march_tb.sv, logic bench of the CI run of 6de4b5f, RTL in Icarus):
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ March C- cannot see a read that returns the right word and then flips the cell, 
 Model
 -----
 
-model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.365 ns against 1.351 ns for the whole macro with the far column extracted, an error of 1.1% (model bench in the CI run of e377c33). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
+model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.367 ns against 1.354 ns for the whole macro with the far column extracted, an error of 1.0% (model bench in the CI run of 6de4b5f). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
 
 Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.88 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 285 mV (sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 279 mV (sf_cold) and no draw is left without margin.
 

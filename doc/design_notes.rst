@@ -96,7 +96,7 @@ Read energy
 
    A fourth attempt shortened the word line's end by two gates. The low predecoder became a NAND2 whose output inverters share a header PMOS, with a pull-down on each line, both gated by the detector output, so FSLOW ended the word line through one gate in place of WLEN, the NAND3 and its inverter. On the schematic core at tt (energy breakdown deck, by hand) the word line fell 41 ps sooner and the read energy fell from 1.911 to 1.882 pJ. The 7 um of gate that it hung on the detector put FSLOW 27 ps, SET 32 ps and the last Q 29 ps later, so it was not kept. A probe of the same deck by device (each PMOS source's current integrated over the reads) found no pull-up fighting a pull-down in the control. Its largest lines are PREB (0.075 pJ), RELB (0.063 pJ), WLEN (0.044 pJ), CYC (0.043 pJ) and the cycle latch node (0.037 pJ), the delay lines of DONE and of the precharge time take about 0.055 pJ between them, and the SET driver takes 0.090 pJ.
 
-   The detector's run to the control then got its wire load and a repeater (Detector output run), which added 0.03 pJ. The circuit of record reads 2.115 pJ (energy bench at tt, extracted far column, ``signoff sim``).
+   The detector's run to the control then got its wire load and a repeater (Detector output run), which added 0.03 pJ, and that circuit read 2.115 pJ (energy bench at tt, extracted far column, ``signoff sim``). The start that takes one cycle per CSB fall (CSB held low past its cycle) switches the arm latch in every cycle. The energy bench now reads seven words with CSB low 0.5 ns and seven with CSB low 5 ns of the 10 ns cycle and gives the larger run. Before that mend the same bench gave 2.125 pJ and 3.97 pJ at tt, and with it 2.161 and 2.170 pJ (CI run of 6de4b5f).
 
 Planted cell faults after the schematic texts changed
    The leakage and read SNM faults are patches of xschem/bitcell.sch whose context lines held the cell's old comment texts. Once the texts were shortened, neither patch applied, and the CI run of e377c33 reported both faults as errors. The patches were rebuilt on the new texts with the same device changes, and the CI runs of 3f641c0 and 89c7a88 caught all four faults of the macro.
@@ -133,6 +133,13 @@ Input latches closed late
 
 Early request lost, then repeated
    The request latch was first cleared while CYC and READY were both high. At ss_cold and 105 C READY falls 1.6 ns into a cycle, so a CSB fall 1.1 ns after the last one was cleared with the running cycle and never started its own. A clear window of CYC and CYC delayed through three inverters then raced the latch: at tt and ff_hot the window closed before the request had flipped, and every cycle started a second one at READY (pattern 32 of 512 bits at ff_hot in a whole run). Clearing until ARM rose again ate an early request at ff_hot, where CSB falls while CYC is still high. The request is now cleared from the start of a cycle until a TAKEN flag sees it low, and TAKEN holds until CYC falls, so the clear ends by itself and a later CSB fall in the same cycle is kept (access bench at ff_hot: 112 bits, no extra word-line pulse).
+
+CSB held low past its cycle
+   A CSB that was still low when its cycle ended started a second cycle at READY, which took WEB, A and D again. Every macro bench had held CSB low for 0.5 ns, so none saw it, although the host port holds CSB low for half its clock. The access bench now holds three reads low for 2.5, 4.5 and 6.25 ns while the inputs show a write of other data into the word just read, and the pattern bench holds CSB low for half its cycle. On the control before the mend (``signoff sim signoff/unaset.toml access``, every corner at -40 and 105 C) 1 to 3 CSB falls had a second CYC pulse, 1 to 4 cycles did not have exactly one word-line pulse, and the reads got 48 to 80 of 112 bits right, because the second cycles wrote the words. The pattern read 256 of 512 bits at tt. The read energy with CSB low for 5 ns of the 10 ns cycle was 3.97 pJ at tt, since every read ran twice.
+
+   The waveforms of the 2.5 ns read at tt and 27 C show the race. The fall set REQ at 12.37 ns and CYC rose at 12.45 ns, and the clear by CYC and not TAKEN dropped REQ at 12.52 ns, 0.14 ns after it rose. REQ clears ARM through one 0.3 um device, so ARM did not fall in that time, N1 never flipped and the fall was never consumed. When CYC fell at 14.11 ns and TAKEN cleared, the armed, low CSB set REQ again, and at READY a second cycle began (CYC at 15.02 ns) and wrote the word.
+
+   REQ is now cleared at the start of a cycle only once N1 is high, so that ARM is held low by its own latch, or once CSB is high again, which arms the next fall at once. N1 and the clear see CSB through a new inverter on CSBB with a low trip (0.3 um PMOS, 0.45 um NMOS), so on a slow CSB edge they switch after the start gate has seen the fall. In the same read REQ now falls at 12.68 ns, 0.11 ns after N1 rose, and CYC pulses once. With the 4.5 ns low, ARM is armed again 0.28 ns after CSB rises, ahead of the next fall 0.5 ns later. A CSB driven from 1 kOhm with 3 ns edges and held low 1.5 ns between them started one cycle at ff_hot at -40 and 105 C (a copy of the access deck, outside CI). ARM, N1 and the new inverter now switch in every cycle, where ARM had never fallen in a 0.5 ns cycle, which costs about 0.04 pJ a read (Read energy). In the CI run of 6de4b5f every CSB fall started one cycle and every read was right at every corner and both temperatures, the pattern read 512 bits at every corner, and the rows that held before still held, their worst figures within 5 ps of those before (access 2.26 ns, READY after a write 4.55 ns, SET to the word line's end 400 ps).
 
 Operating point at ss_cold
    After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them. The pattern bench's operating point at ss_cold still converges only through ngspice's transient fallback after gmin stepping fails, which signoff notes in every run. The start state fixes the control's latches and every cell there, and the pattern reads all 512 bits right at ss_cold.
@@ -521,6 +528,8 @@ The first flow run of the port with its self-test had one CSB low pulse of 0.35 
 
 Bench run time
 --------------
+
+The CI run of commit 6de4b5f (clean clone, empty HOME, 8 cores, alone on the machine) took 292.2 CPU-minutes by ``time`` (17,450 s user and 82 s system, 43.0 minutes of wall time), over the 200 CPU-minutes that CI may spend, so the budget stays in signoff/pending. The spans of its run folders, in CPU-minutes with the longest run: pattern 91.2 (5 runs, 19.9), access 86.7 (10, 9.9), split 60.5 (125, 1.4), offset 13.4 (150, 0.1), start-up 11.1 (5, 2.4), energy 7.8, leakage 2.4, snm under 0.1. Split, offset, start-up and leakage did not change since e377c33 and took 35, 33, 19 and 50% longer than in its run, and the split runs that needed source stepping were the same 15, so the host ran slower that day. Two tt split runs alone on it took 47 CPU-seconds each. Of the benches that changed, the access bench's record grew by 1.75 ns (3%) and the energy bench's by 70 ns, its second run of seven reads; their growth was not timed apart from the slower host. The CI run of 9d444c2, the same circuit and benches with a test written differently, had other runs beside it and took 313.3 CPU-minutes (49.3 minutes of wall time), with the same figures.
 
 The CI run of commit e377c33 (clean clone, empty HOME, 8 cores, three pattern runs by hand beside it for its first eight minutes) took 206.8 CPU-minutes by ``time`` (12,334 s user and 75 s system, 31.1 minutes of wall time), over the 200 CPU-minutes that CI may spend, so the budget stands in signoff/pending. Its two cell faults did not run, because their patches no longer applied to the shortened bit-cell texts. The spans of its run folders, in minutes with the longest run: pattern 75.5 (5 runs, 16.4), access 62.2 (10, 8.2), split 44.7 (125, 1.2), offset 10.1 (150, 0.1), start-up 9.3 (5, 2.0), energy 4.4, leakage 1.6, far column 1.3 (3 runs), snm under 0.1. Against the run of 0ef6df7 the pattern bench grew by its 80 ps step and the split bench by the 15 runs whose operating point needed source stepping (Simulator settings), and the flow with the self-test and its gate-level runs takes 157 CPU-seconds against 67.
 
