@@ -162,7 +162,7 @@ Every figure below comes from the CI run (``.ci/run``) of commit 6de4b5f in a cl
 
 Our own rows in the same run: precharge starts at least 394 ps after the far end of the word line falls (ff_hot, -40 C), READY comes at most 4.55 ns after a write (ss_cold, -40 C, against 4.7 ns), SET to the far end of the word line falling takes at most 400 ps (ss_cold, 105 C, against 450 ps), every CSB fall starts exactly one cycle and every cycle has exactly one word-line pulse with CSB held low 0.5, 2.5, 4.5 and 6.25 ns, no Q bit moves in a write, and every read of the access bench is right at every corner, the read whose CSB falls before READY and the reads after CSB was held low among them. The macro model passes its 30 timing cases, the routed port shows no CSB pulse under 0.5 ns at gate level, and the self-test passes on the model and misses no injected fault besides the expected ones. The drawn core passes its own configuration (signoff/far_column.toml) with zero DRC errors, an LVS match and its split row.
 
-The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it, and the arm latch of the one-cycle start adds about 0.04 pJ (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
+The read energy is missed. The bitline restore, the control's clock and enable lines and the output latches take most of it, and the arm latch of the one-cycle start adds about 0.04 pJ (2.125 pJ before it by ``signoff sim`` and 2.161 pJ in the CI run, both with CSB low 0.5 ns and the far column extracted) (Read energy and Read energy breakdown in doc/design_notes.rst, with the rounds of cuts since the first cut's 2.66 pJ).
 
 Plots
 -----
@@ -308,7 +308,7 @@ Model
 
 model/unaset_model.py predicts the bitline split at SET, the sense margin and the access time from parameters that the model bench fits from block runs at the same corner. The split follows from the replica: FS falls k times faster than the bitline, so the bitline has dropped by (C_FS/C_BL)(dV_FS/k) when the detector trips, plus the cell current times the detector-to-SET delay over C_BL, less what the partner bitline follows through their coupling. The margin is the split less 6 offset sigmas. The access comes from the model's equations: gate delays fitted on inverter chains for the front end and the output stage, the replica equation from the word line to SET, and the sense latch's regeneration from SET to its decision. At tt the model gives 1.367 ns against 1.354 ns for the whole macro with the far column extracted, an error of 1.0% (model bench in the CI run of 6de4b5f). Its stages do not agree as closely, and their errors partly cancel (doc/design_notes.rst, Model).
 
-Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only) the slowest access is 2.88 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 285 mV (sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 279 mV (sf_cold) and no draw is left without margin.
+Over 1.0 to 1.4 V and -40 to 105 C at the five corners (make model-records, model only, run on the control before the one-cycle start, with which the macro read 3 ps faster at tt: 1.351 against 1.354 ns) the slowest access is 2.88 ns (ss_cold, 1.0 V, -40 C) and the least 6-sigma margin is 285 mV (sf_cold, 1.0 V, 105 C). In 1,000 draws of cell current and offset at each corner's own point the least split is 279 mV (sf_cold) and no draw is left without margin.
 
 Changes from the 1986 design
 ----------------------------

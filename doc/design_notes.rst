@@ -137,9 +137,9 @@ Early request lost, then repeated
 CSB held low past its cycle
    A CSB that was still low when its cycle ended started a second cycle at READY, which took WEB, A and D again. Every macro bench had held CSB low for 0.5 ns, so none saw it, although the host port holds CSB low for half its clock. The access bench now holds three reads low for 2.5, 4.5 and 6.25 ns while the inputs show a write of other data into the word just read, and the pattern bench holds CSB low for half its cycle. On the control before the mend (``signoff sim signoff/unaset.toml access``, every corner at -40 and 105 C) 1 to 3 CSB falls had a second CYC pulse, 1 to 4 cycles did not have exactly one word-line pulse, and the reads got 48 to 80 of 112 bits right, because the second cycles wrote the words. The pattern read 256 of 512 bits at tt. The read energy with CSB low for 5 ns of the 10 ns cycle was 3.97 pJ at tt, since every read ran twice.
 
-   The waveforms of the 2.5 ns read at tt and 27 C show the race. The fall set REQ at 12.37 ns and CYC rose at 12.45 ns, and the clear by CYC and not TAKEN dropped REQ at 12.52 ns, 0.14 ns after it rose. REQ clears ARM through one 0.3 um device, so ARM did not fall in that time, N1 never flipped and the fall was never consumed. When CYC fell at 14.11 ns and TAKEN cleared, the armed, low CSB set REQ again, and at READY a second cycle began (CYC at 15.02 ns) and wrote the word.
+   The waveforms of the 2.5 ns read at tt and 27 C (a copy of the access deck with the far column extracted, run by hand with the control's nodes saved) show the race. The fall set REQ at 12.37 ns and CYC rose at 12.45 ns, and the clear by CYC and not TAKEN dropped REQ at 12.52 ns, 0.14 ns after it rose. REQ clears ARM through one 0.3 um device, so ARM did not fall in that time, N1 never flipped and the fall was never consumed. When CYC fell at 14.11 ns and TAKEN cleared, the armed, low CSB set REQ again, and at READY a second cycle began (CYC at 15.02 ns) and wrote the word.
 
-   REQ is now cleared at the start of a cycle only once N1 is high, so that ARM is held low by its own latch, or once CSB is high again, which arms the next fall at once. N1 and the clear see CSB through a new inverter on CSBB with a low trip (0.3 um PMOS, 0.45 um NMOS), so on a slow CSB edge they switch after the start gate has seen the fall. In the same read REQ now falls at 12.68 ns, 0.11 ns after N1 rose, and CYC pulses once. With the 4.5 ns low, ARM is armed again 0.28 ns after CSB rises, ahead of the next fall 0.5 ns later. A CSB driven from 1 kOhm with 3 ns edges and held low 1.5 ns between them started one cycle at ff_hot at -40 and 105 C (a copy of the access deck, outside CI). ARM, N1 and the new inverter now switch in every cycle, where ARM had never fallen in a 0.5 ns cycle, which costs about 0.04 pJ a read (Read energy). In the CI run of 6de4b5f every CSB fall started one cycle and every read was right at every corner and both temperatures, the pattern read 512 bits at every corner, and the rows that held before still held, their worst figures within 5 ps of those before (access 2.26 ns, READY after a write 4.55 ns, SET to the word line's end 400 ps).
+   REQ is now cleared at the start of a cycle only once N1 is high, so that ARM is held low by its own latch, or once CSB is high again, which arms the next fall at once. N1 and the clear see CSB through a new inverter on CSBB with a low trip (0.3 um PMOS, 0.45 um NMOS), so on a slow CSB edge they switch after the start gate has seen the fall. In the same read REQ now falls at 12.68 ns, 0.11 ns after N1 rose, and CYC pulses once. With the 4.5 ns low, ARM is armed again 0.28 ns after CSB rises, ahead of the next fall 0.5 ns later. A CSB driven from 1 kOhm with 3 ns edges and held low 1.5 ns between them started one cycle at ff_hot at -40 and 105 C (a copy of the access deck, outside CI). So did the access bench's early read, whose CSB falls before READY, when it was held low for 8.4 ns until 0.5 ns before the next fall: one CYC pulse and one word-line pulse at tt and 105 C, ff_hot and -40 C and ss_cold and -40 C (copies of the access deck of the CI run of 6de4b5f, outside CI, with the inputs held and no write shown). ARM, N1 and the new inverter now switch in every cycle, where ARM had never fallen in a 0.5 ns cycle, which costs about 0.04 pJ a read (Read energy). In the CI run of 6de4b5f every CSB fall started one cycle and every read was right at every corner and both temperatures, the pattern read 512 bits at every corner, and the rows that held before still held, their worst figures within 5 ps of those before (access 2.26 ns, READY after a write 4.55 ns, SET to the word line's end 400 ps).
 
 Operating point at ss_cold
    After the clear window's delay chain was added, the operating point of the access bench failed at ss_cold and -40 C with 'timestep too small'. The macro start state sets the control's latch nodes, TAKEN among them. The pattern bench's operating point at ss_cold still converges only through ngspice's transient fallback after gmin stepping fails, which signoff notes in every run. The start state fixes the control's latches and every cell there, and the pattern reads all 512 bits right at ss_cold.

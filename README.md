@@ -59,7 +59,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | march_model_run | 0 failures | 0 | 0 | RTL | Icarus, self-test against the macro model | met |
 | march_coverage | 0 missed faults besides the expected | 0 | 0 | RTL | Icarus, 7,568 injected faults | met |
 
-The five planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, the host port's CSB gate without its inverted clock input by the logic testbench, and a self-test that stops after two backgrounds by the march coverage row. The access at ss_cold is 8.5% over the first cut's. The read energy is the one open row in signoff/pending; four rounds of attempts, and those that cost more than they saved, are in the design notes (Read energy). The start that takes one cycle per CSB fall added about 0.04 pJ a read, because its arm latch now switches in every cycle (design notes, CSB held low past its cycle).
+The five planted faults are caught: the cell pull-downs at 0.25 um by the leakage row, the cell's access and pull-down widths swapped by the read SNM row, the dummy-cell tie left out of the layout by LVS, the host port's CSB gate without its inverted clock input by the logic testbench, and a self-test that stops after two backgrounds by the march coverage row. The access at ss_cold is 8.5% over the first cut's. The read energy is the one open row in signoff/pending; four rounds of attempts, and those that cost more than they saved, are in the design notes (Read energy). The start that takes one cycle per CSB fall added about 0.04 pJ a read, because its arm latch now switches in every cycle: the energy bench at tt with CSB low 0.5 ns gave 2.125 pJ on the control before the mend (`signoff sim`, macro with the far column extracted) and 2.161 pJ in the CI run (design notes, CSB held low past its cycle).
 
 That run took 292.2 CPU-minutes by `time` (17,450 s user and 82 s system, 43.0 minutes on 8 cores, alone on the machine), over the 200 CPU-minutes that CI may spend, so the CI budget stands in signoff/pending. The benches that this commit did not change took 19 to 50% longer than in the run of e377c33 (206.8 CPU-minutes), so most of the growth is the machine (design notes, Bench run time).
 
